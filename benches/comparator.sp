@@ -1,0 +1,180 @@
+comparator thresholds of the flash
+.include $ROOT/spice/flash.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefp_source refp 0 1.0
+rrefp refp vrefp 10
+crefp vrefp 0 10p
+vrefn_source refn 0 0.2
+rrefn refn vrefn 10
+crefn vrefn 0 10p
+vcmc_source cm 0 0.72
+rcmc cm vcmc 10k
+ccmc vcmc 0 1p
+
+* signal, one slot of 3 us for each comparator after a first slot that warms up the latches,
+* common mode 20 mV above vcm
+.param vcm_signal=0.62
+.param vd0=-0.7 vd1=-0.5 vd2=-0.3 vd3=-0.1 vd4=0.1 vd5=0.3 vd6=0.5 vd7=0.7
+vsignal_p sp 0 pwl(0 {vcm_signal+vd0/2}
++ 5.6u {vcm_signal+vd0/2} 5.61u {vcm_signal+vd1/2} 8.6u {vcm_signal+vd1/2} 8.61u {vcm_signal+vd2/2}
++ 11.6u {vcm_signal+vd2/2} 11.61u {vcm_signal+vd3/2} 14.6u {vcm_signal+vd3/2} 14.61u {vcm_signal+vd4/2}
++ 17.6u {vcm_signal+vd4/2} 17.61u {vcm_signal+vd5/2} 20.6u {vcm_signal+vd5/2} 20.61u {vcm_signal+vd6/2}
++ 23.6u {vcm_signal+vd6/2} 23.61u {vcm_signal+vd7/2})
+vsignal_n sn 0 pwl(0 {vcm_signal-vd0/2}
++ 5.6u {vcm_signal-vd0/2} 5.61u {vcm_signal-vd1/2} 8.6u {vcm_signal-vd1/2} 8.61u {vcm_signal-vd2/2}
++ 11.6u {vcm_signal-vd2/2} 11.61u {vcm_signal-vd3/2} 14.6u {vcm_signal-vd3/2} 14.61u {vcm_signal-vd4/2}
++ 17.6u {vcm_signal-vd4/2} 17.61u {vcm_signal-vd5/2} 20.6u {vcm_signal-vd5/2} 20.61u {vcm_signal-vd6/2}
++ 23.6u {vcm_signal-vd6/2} 23.61u {vcm_signal-vd7/2})
+rsignal_p sp outp 5k
+rsignal_n sn outn 5k
+vinp vinp 0 0.6
+vinn vinn 0 0.6
+
+* registered enables, edges 0 to 5 of each slot at 0.5, 1.0, 1.5, 2.0, 2.5 and 3.0 us
+vsel_in_register sel_in_q 0 0
+vsel_out_register sel_out_q 0 pulse({vdd} 0 1.0u 1n 1n 2.0u 3u)
+vsample_register sample_q 0 pulse({vdd} 0 0.5u 1n 1n 2.5u 3u)
+vtap_register tap_q 0 pulse(0 {vdd} 1.5u 1n 1n 1.0u 3u)
+vstrobe_register strobe_q 0 pulse(0 {vdd} 2.0u 1n 1n 0.5u 3u)
+xbuffer_sel_in sel_in sel_in_q vdd vss sg13g2_buf_1
+xbuffer_sel_out sel_out sel_out_q vdd vss sg13g2_buf_1
+xbuffer_sample sample sample_q vdd vss sg13g2_buf_1
+xbuffer_tap tap tap_q vdd vss sg13g2_buf_1
+xbuffer_strobe strobe strobe_q vdd vss sg13g2_buf_1
+
+xflash vinp vinn outp outn vrefp vrefn vcmc sel_in sel_out tap sample strobe
++ d0 d1 d2 d3 d4 d5 d6 d7 vdd vss flash
+
+* decision loads, one register input each
+cload0 d0 0 2f
+cload1 d1 0 2f
+cload2 d2 0 2f
+cload3 d3 0 2f
+cload4 d4 0 2f
+cload5 d5 0 2f
+cload6 d6 0 2f
+cload7 d7 0 2f
+
+.control
+set num_threads=1
+save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+
+* bisection of all eight thresholds, one slot each per transient
+setplot const
+let index = vector(8)
+let ideal = (2*index - 7)*0.1
+let span = 0.032
+let low = ideal - span
+let high = ideal + span
+let decided = 0*index
+let undecided = 0
+let iteration = 0
+while iteration < 7
+  let middle = (low + high)/2
+  let m0 = middle[0]
+  let m1 = middle[1]
+  let m2 = middle[2]
+  let m3 = middle[3]
+  let m4 = middle[4]
+  let m5 = middle[5]
+  let m6 = middle[6]
+  let m7 = middle[7]
+  alterparam vd0 = $&m0
+  alterparam vd1 = $&m1
+  alterparam vd2 = $&m2
+  alterparam vd3 = $&m3
+  alterparam vd4 = $&m4
+  alterparam vd5 = $&m5
+  alterparam vd6 = $&m6
+  alterparam vd7 = $&m7
+  reset
+  tran 100n 27u
+
+  * a failed meas keeps its old value, so each level starts out of range
+  let level = 0*index - 1
+  let level0 = -1
+  let level1 = -1
+  let level2 = -1
+  let level3 = -1
+  let level4 = -1
+  let level5 = -1
+  let level6 = -1
+  let level7 = -1
+  meas tran level0 find v(d0) at=5.9u
+  meas tran level1 find v(d1) at=8.9u
+  meas tran level2 find v(d2) at=11.9u
+  meas tran level3 find v(d3) at=14.9u
+  meas tran level4 find v(d4) at=17.9u
+  meas tran level5 find v(d5) at=20.9u
+  meas tran level6 find v(d6) at=23.9u
+  meas tran level7 find v(d7) at=26.9u
+  let level[0] = level0
+  let level[1] = level1
+  let level[2] = level2
+  let level[3] = level3
+  let level[4] = level4
+  let level[5] = level5
+  let level[6] = level6
+  let level[7] = level7
+  let supply = 0
+  meas tran supply find v(vdd) at=1u
+
+  * a high decision puts the threshold below the middle
+  let j = 0
+  while j < 8
+    if level[j] > 0.8*supply
+      let high[j] = middle[j]
+    else
+      if level[j] < 0.2*supply
+        let low[j] = middle[j]
+      else
+        let undecided = undecided + 1
+      end
+    end
+    let j = j + 1
+  end
+  destroy all
+  let iteration = iteration + 1
+end
+
+* a bisection that stayed at an end of its span found nothing
+let threshold = 1000*(low + high)/2
+let error = abs(threshold - 1000*ideal)
+let stuck = 0
+let j = 0
+while j < 8
+  if low[j] < ideal[j] - span + 1e-6
+    let stuck = stuck + 1
+  end
+  if high[j] > ideal[j] + span - 1e-6
+    let stuck = stuck + 1
+  end
+  let j = j + 1
+end
+let width_mv = 1000*(high[0] - low[0])
+echo "search width $&width_mv mV, $&stuck at an end, $&undecided undecided"
+if stuck + undecided = 0
+  let t0 = threshold[0]
+  let t1 = threshold[1]
+  let t2 = threshold[2]
+  let t3 = threshold[3]
+  let t4 = threshold[4]
+  let t5 = threshold[5]
+  let t6 = threshold[6]
+  let t7 = threshold[7]
+  let worst = vecmax(error)
+  echo "thr0_mv = $&t0"
+  echo "thr1_mv = $&t1"
+  echo "thr2_mv = $&t2"
+  echo "thr3_mv = $&t3"
+  echo "thr4_mv = $&t4"
+  echo "thr5_mv = $&t5"
+  echo "thr6_mv = $&t6"
+  echo "thr7_mv = $&t7"
+  echo "thr_err_mv = $&worst"
+end
+.endc
+.end

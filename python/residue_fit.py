@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+import math
+import sys
+
+import numpy as np
+
+STEP_V = 0.2
+LOWEST_SEGMENT = -4
+HIGHEST_SEGMENT = 4
+
+# two rows a segment fit any bow exactly, so five is the least
+LEAST_ROWS = 5
+
+
+class FitError(Exception):
+    pass
+
+
+def read_table(path):
+    try:
+        with open(path) as table:
+            text = table.read()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error.strerror}")
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise FitError(f"{path}:{number}: expected 'k v r', got {line.strip()!r}")
+        try:
+            k, v, r = (float(field) for field in fields)
+        except ValueError:
+            raise FitError(f"{path}:{number}: not numeric: {line.strip()!r}")
+        if not all(math.isfinite(value) for value in (k, v, r)):
+            raise FitError(f"{path}:{number}: not finite: {line.strip()!r}")
+        if k != round(k) or not LOWEST_SEGMENT <= k <= HIGHEST_SEGMENT:
+            raise FitError(f"{path}:{number}: segment {fields[0]} is not an integer from {LOWEST_SEGMENT} to {HIGHEST_SEGMENT}")
+        rows.append((int(round(k)), v, r))
+
+    if not rows:
+        raise FitError(f"{path}: no rows")
+    return rows
+
+
+def fit(rows):
+    segments = sorted({k for k, _, _ in rows})
+    for segment in segments:
+        count = sum(1 for k, _, _ in rows if k == segment)
+        if count < LEAST_ROWS:
+            raise FitError(f"segment {segment} has {count} rows, at least {LEAST_ROWS} are needed")
+
+    column = {segment: 1 + i for i, segment in enumerate(segments)}
+    design = np.zeros((len(rows), 1 + len(segments)))
+    residue = np.zeros(len(rows))
+    for i, (k, v, r) in enumerate(rows):
+        design[i, 0] = v - STEP_V * k
+        design[i, column[k]] = 1.0
+        residue[i] = r
+
+    solution, _, rank, _ = np.linalg.lstsq(design, residue, rcond=None)
+    if rank < design.shape[1]:
+        raise FitError("no gain can be fitted: every segment holds a single input")
+
+    residual = residue - design @ solution
+    offsets = {segment: solution[column[segment]] for segment in segments}
+    return solution[0], offsets, residual
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: residue_fit.py FILE", file=sys.stderr)
+        return 2
+    try:
+        rows = read_table(argv[1])
+        gain, _, residual = fit(rows)
+    except FitError as error:
+        print(f"residue_fit: {error}", file=sys.stderr)
+        return 1
+
+    print(f"gain = {gain:.6f}")
+    print(f"error_mv = {np.max(np.abs(residual)) * 1e3:.6g}")
+    print(f"max_residue_v = {max(abs(r) for _, _, r in rows):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

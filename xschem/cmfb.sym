@@ -1,0 +1,42 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -20 -60 120 {}
+L 4 60 -20 60 120 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=outp dir=in}
+L 7 -80 0 -60 0 {}
+T {outp} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=outn dir=in}
+L 7 -80 20 -60 20 {}
+T {outn} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vcm dir=in}
+L 7 -80 40 -60 40 {}
+T {vcm} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vbn dir=in}
+L 7 -80 60 -60 60 {}
+T {vbn} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=cmc dir=out}
+L 7 -80 80 -60 80 {}
+T {cmc} -55 74 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=p1 dir=in}
+L 7 60 0 80 0 {}
+T {p1} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=p2 dir=in}
+L 7 60 20 80 20 {}
+T {p2} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=vdd dir=inout}
+L 7 60 40 80 40 {}
+T {vdd} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=vss dir=inout}
+L 7 60 60 80 60 {}
+T {vss} 55 54 0 1 0.15 0.15 {}
+T {@symname} -30 105 0 0 0.2 0.2 {}
+T {@name} -30 -35 0 0 0.2 0.2 {}
