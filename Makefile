@@ -1,11 +1,15 @@
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := ota cmfb bias cap_bank bottom_switches comparator ladder
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
-XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS       := ota cmfb bias cap_bank bottom_switches comparator ladder
+NETLISTS    := $(CELLS:%=build/xschem/%.spice)
+XSCHEM      := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists clean
+STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv
 
-all: netlists
+.PHONY: all netlists logic unit rtl-tests gates-check test convert clean
+
+all: netlists logic convert
 
 netlists: $(NETLISTS)
 
@@ -13,6 +17,53 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+
+# control logic: synthesis, gate-level and register-transfer co-simulation builds
+logic: build/synth/asscyc10_ctrl.v build/cosim/asscyc10_gates.vvp build/cosim/asscyc10_rtl.vvp
+
+build/synth/asscyc10_ctrl.v build/synth/asscyc10_ctrl_gates.v &: flow/synth.tcl $(CTRL_RTL)
+	@mkdir -p build/synth
+	yosys -q -l build/synth/synth.log -c flow/synth.tcl
+
+build/cosim/asscyc10_gates.vvp: build/synth/asscyc10_ctrl.v rtl/asscyc10_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -DACTIVITY -DRECORD -s asscyc10_cosim -o $@ $(CELL_MODELS) $^ 2>$@.log || { cat $@.log; exit 1; }
+
+build/cosim/asscyc10_rtl.vvp: $(CTRL_RTL) rtl/asscyc10_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -DRECORD -s asscyc10_cosim -o $@ $^
+
+build/sim/ctrl_gates_tb.vvp: build/synth/asscyc10_ctrl_gates.v $(CTRL_RTL) tests/rtl/ctrl_gates_tb.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s ctrl_gates_tb -o $@ $(CELL_MODELS) $^ 2>$@.log || { cat $@.log; exit 1; }
+
+build/sim/combiner_tb.vvp: rtl/asscyc10_combiner.sv tests/rtl/combiner_tb.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s combiner_tb -o $@ $^
+
+build/sim/combiner_untrimmed_tb.vvp: rtl/asscyc10_combiner.sv tests/rtl/combiner_tb.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s combiner_tb -P combiner_tb.TRIM=0 -o $@ $^
+
+gates-check: build/sim/ctrl_gates_tb.vvp
+	vvp -n $<
+
+# the untrimmed case must miss the code-width bar, so it is expected to fail
+rtl-tests: build/sim/combiner_tb.vvp build/sim/combiner_untrimmed_tb.vvp gates-check
+	vvp -n build/sim/combiner_tb.vvp | tee build/sim/combiner.log
+	grep -q '^1 passed, 0 failed' build/sim/combiner.log
+	vvp -n build/sim/combiner_untrimmed_tb.vvp | tee build/sim/combiner_untrimmed.log
+	grep -q '^0 passed, 1 failed' build/sim/combiner_untrimmed.log
+
+unit: logic
+	python3 -m unittest discover -s tests -v
+
+# a few inputs at typical, as a first look at the converter
+convert: netlists logic
+	signoff sim signoff/asscyc10.toml converter --corner typical
+
+test: all unit rtl-tests
+	bash .ci/signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Converter bench: tester inputs, trim word, then eight DC inputs at that word."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+import converter_deck
+import linearity
+import trim
+
+# four inputs on each side of the +0.1 V first-step transition
+TESTER_INPUTS = [0.025, 0.040, 0.055, 0.070, 0.130, 0.145, 0.160, 0.175]
+
+
+def read_inputs(path):
+    values = []
+    for line in path.read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            values.append(float(line))
+    if len(values) != 8:
+        raise RuntimeError(f"{path} holds {len(values)} inputs, eight expected")
+    return values
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vvp = ROOT / "build/cosim/asscyc10_rtl.vvp"
+    if not vvp.exists():
+        raise RuntimeError(f"{vvp} is missing: run make first")
+    dc_inputs = read_inputs(ROOT / "tests/cases/converter/dc_inputs.txt")
+    started = time.process_time()
+
+    # tester inputs, raw codes, trim word
+    records, measures = converter_deck.run(folder / "tester", TESTER_INPUTS, 0, vvp, header, netlist)
+    table = folder / "tester_raw.txt"
+    table.write_text("".join(f"{value:.4f} 0x{raw:06x}\n"
+                             for value, (_, raw, _) in zip(TESTER_INPUTS, records)))
+    word, step = trim.choose_trim(trim.read_conversions(table))
+    residues = [measures[f"residue{index}"] for index in range(len(TESTER_INPUTS))]
+
+    # DC inputs at that word
+    records, measures = converter_deck.run(folder / "dc", dc_inputs, word, vvp, header, netlist)
+    codes = [code for _, _, code in records]
+    for value, (_, raw, code) in zip(dc_inputs, records):
+        expected = trim.reconstruct(raw, word)[1]
+        if code != expected:
+            raise RuntimeError(f"the logic gave code {code} for raw 0x{raw:06x}, the combiner's "
+                               f"arithmetic gives {expected}")
+    residues += [measures[f"residue{index}"] for index in range(len(dc_inputs))]
+    inl, offset, gain_error = linearity.fit(dc_inputs, codes)
+
+    with open(folder / "codes.txt", "w") as listing:
+        for value, (_, raw, code) in zip(dc_inputs, records):
+            listing.write(f"{value:+.4f} V  raw 0x{raw:06x}  code {code}\n")
+
+    print(f"trim_word = {word}")
+    print(f"trim_step_lsb = {step:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"offset_lsb = {offset:.4f}")
+    print(f"gain_error_pct = {gain_error:.4f}")
+    print(f"residue_max_v = {max(abs(value) for value in residues):.4f}")
+    print(f"cpu_s = {time.process_time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, trim.TrimError, ValueError, KeyError) as error:
+        print(f"converter: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,236 @@
+* asscyc10 first-step residue with forced step codes
+
+.include $ROOT/spice/ra_core.spice
+
+.param cycle=0.5u
+.param period=20u
+.csparam points=45
+.csparam cycle=0.5u
+.csparam period=20u
+
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+vcm vcm 0 0.6
+vrefp vrefp 0 1.0
+vrefn vrefn 0 0.2
+
+xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd 0 bias
+
+xcore
++ botpa0 botpa1 botpa2 botpa3 botpa4 botpa5 botpa6 botpa7
++ botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7
++ botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
++ botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7
++ outp outn vcmi vcm vbn vbp vbpc vbnc
++ a_top a_sum a_fb a_rst b_top b_sum b_fb b_rst cmfb_p1 cmfb_p2 vdd 0 ra_core
+
+xswitchesa vinp vinn outp outn vrefp vrefn a_in off
++ a_dacp0 a_dacp1 a_dacp2 a_dacp3 a_dacp4 a_dacp5 a_dacp6 a_dacp7
++ a_dacn0 a_dacn1 a_dacn2 a_dacn3 a_dacn4 a_dacn5 a_dacn6 a_dacn7
++ botpa0 botpa1 botpa2 botpa3 botpa4 botpa5 botpa6 botpa7
++ botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7 vdd 0 bottom_switches
+xswitchesb vinp vinn outp outn vrefp vrefn off b_out
++ off off off off b_dacp4 b_dacp5 b_dacp6 b_dacp7
++ b_dacn0 b_dacn1 b_dacn2 b_dacn3 off off off off
++ botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
++ botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7 vdd 0 bottom_switches
+
+* the flash is left out to keep the run short: the comparators load each output
+* with their eight 50 fF input capacitors, held on the output throughout
+xloadp vcmc outp cap_cmim w=5.77u l=5.77u m=8
+xloadn vcmc outn cap_cmim w=5.77u l=5.77u m=8
+
+* wiring estimates of asscyc10_analog and flash
+cwire_vinp vinp 0 120f
+cwire_vinn vinn 0 120f
+cwire_vrefp vrefp 0 100f
+cwire_vrefn vrefn 0 100f
+cwire_outp outp 0 120f
+cwire_outn outn 0 120f
+cwire_vcmc vcmc 0 40f
+
+* differential input staircase, 45 points, changed while the bottom plates are open
+vstair stair 0 pwl(0 -0.8
++ 19u -0.8 19.01u -0.775
++ 39u -0.775 39.01u -0.75
++ 59u -0.75 59.01u -0.725
++ 79u -0.725 79.01u -0.7
++ 119u -0.7 119.01u -0.65
++ 139u -0.65 139.01u -0.6
++ 159u -0.6 159.01u -0.55
++ 179u -0.55 179.01u -0.5
++ 219u -0.5 219.01u -0.45
++ 239u -0.45 239.01u -0.4
++ 259u -0.4 259.01u -0.35
++ 279u -0.35 279.01u -0.3
++ 319u -0.3 319.01u -0.25
++ 339u -0.25 339.01u -0.2
++ 359u -0.2 359.01u -0.15
++ 379u -0.15 379.01u -0.1
++ 419u -0.1 419.01u -0.05
++ 439u -0.05 439.01u 0
++ 459u 0 459.01u 0.05
++ 479u 0.05 479.01u 0.1
++ 519u 0.1 519.01u 0.15
++ 539u 0.15 539.01u 0.2
++ 559u 0.2 559.01u 0.25
++ 579u 0.25 579.01u 0.3
++ 619u 0.3 619.01u 0.35
++ 639u 0.35 639.01u 0.4
++ 659u 0.4 659.01u 0.45
++ 679u 0.45 679.01u 0.5
++ 719u 0.5 719.01u 0.55
++ 739u 0.55 739.01u 0.6
++ 759u 0.6 759.01u 0.65
++ 779u 0.65 779.01u 0.7
++ 819u 0.7 819.01u 0.725
++ 839u 0.725 839.01u 0.75
++ 859u 0.75 859.01u 0.775
++ 879u 0.775 879.01u 0.8)
+
+* input sources, 1 kOhm a side
+evinp sourcep vcm stair 0 0.5
+evinn sourcen vcm stair 0 -0.5
+rinp sourcep vinp 1k
+rinn sourcen vinn 1k
+
+* enable timing of one point in cycles: bank A samples 0 to 11 (bottom plates to 12),
+* bank B is cleared 1 to 3 and holds the ota at k = 0 from 5 to 14, bank A amplifies
+* from 16 to 38 and bank B samples the output from 16 to 36 (bottom plates 17 to 37)
+va_top a_top_in 0 pulse(0 {vdd} 0 1n 1n {12*cycle-1n} {period})
+va_in a_in_in 0 pulse(0 {vdd} 0 1n 1n {13*cycle-1n} {period})
+va_amp a_amp_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period})
+vb_clear b_top_in b_track_in pulse(0 {vdd} {cycle} 1n 1n {3*cycle-1n} {period})
+vb_track b_track_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {21*cycle-1n} {period})
+vb_out b_out_in 0 pulse(0 {vdd} {17*cycle} 1n 1n {21*cycle-1n} {period})
+vb_hold b_hold_in 0 pulse(0 {vdd} {5*cycle} 1n 1n {10*cycle-1n} {period})
+vb_idle b_idle_in 0 pulse(0 {vdd} 0 1n 1n {15*cycle-1n} {period})
+voff off_in 0 0
+
+* cmfb refresh, one cycle each in four
+vcmfb_p1 cmfb_p1_in 0 pulse(0 {vdd} 0 1n 1n {cycle-1n} {4*cycle})
+vcmfb_p2 cmfb_p2_in 0 pulse(0 {vdd} {2*cycle} 1n 1n {cycle-1n} {4*cycle})
+
+* forced step code, segments k = -4 to 4 in turn, five points each
+* unit j is on vrefp from point 5 (j + 1) on and on vrefn before
+va_dacp0 a_dacp0_in 0 pulse(0 {vdd} {5*period+16*cycle} 1n 1n {23*cycle-1n} {period})
+va_dacp1 a_dacp1_in 0 pulse(0 {vdd} {10*period+16*cycle} 1n 1n {23*cycle-1n} {period})
+va_dacp2 a_dacp2_in 0 pulse(0 {vdd} {15*period+16*cycle} 1n 1n {23*cycle-1n} {period})
+va_dacp3 a_dacp3_in 0 pulse(0 {vdd} {20*period+16*cycle} 1n 1n {23*cycle-1n} {period})
+va_dacp4 a_dacp4_in 0 pulse(0 {vdd} {25*period+16*cycle} 1n 1n {23*cycle-1n} {period})
+va_dacp5 a_dacp5_in 0 pulse(0 {vdd} {30*period+16*cycle} 1n 1n {23*cycle-1n} {period})
+va_dacp6 a_dacp6_in 0 pulse(0 {vdd} {35*period+16*cycle} 1n 1n {23*cycle-1n} {period})
+va_dacp7 a_dacp7_in 0 pulse(0 {vdd} {40*period+16*cycle} 1n 1n {23*cycle-1n} {period})
+va_dacn0 a_dacn0_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 5)
+va_dacn1 a_dacn1_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 10)
+va_dacn2 a_dacn2_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 15)
+va_dacn3 a_dacn3_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 20)
+va_dacn4 a_dacn4_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 25)
+va_dacn5 a_dacn5_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 30)
+va_dacn6 a_dacn6_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 35)
+va_dacn7 a_dacn7_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 40)
+
+* enable drivers
+ra_top a_top_in a_top_a 1k
+ra_rst a_top_in a_rst_a 1k
+ra_in a_in_in a_in_a 1k
+ra_sum a_amp_in a_sum_a 1k
+ra_fb a_amp_in a_fb_a 1k
+rb_top b_top_in b_top_a 1k
+rb_rst b_top_in b_rst_a 1k
+rb_out b_out_in b_out_a 1k
+rb_sum b_hold_in b_sum_a 1k
+rb_fb b_hold_in b_fb_a 1k
+roff off_in off_a 1k
+rcmfb_p1 cmfb_p1_in cmfb_p1_a 1k
+rcmfb_p2 cmfb_p2_in cmfb_p2_a 1k
+xbuf_a_top a_top a_top_a vdd 0 sg13g2_buf_1
+xbuf_a_rst a_rst a_rst_a vdd 0 sg13g2_buf_1
+xbuf_a_in a_in a_in_a vdd 0 sg13g2_buf_1
+xbuf_a_sum a_sum a_sum_a vdd 0 sg13g2_buf_1
+xbuf_a_fb a_fb a_fb_a vdd 0 sg13g2_buf_1
+xbuf_b_top b_top b_top_a vdd 0 sg13g2_buf_1
+xbuf_b_rst b_rst b_rst_a vdd 0 sg13g2_buf_1
+xbuf_b_out b_out b_out_a vdd 0 sg13g2_buf_1
+xbuf_b_sum b_sum b_sum_a vdd 0 sg13g2_buf_1
+xbuf_b_fb b_fb b_fb_a vdd 0 sg13g2_buf_1
+xbuf_off off off_a vdd 0 sg13g2_buf_1
+xbuf_cmfb_p1 cmfb_p1 cmfb_p1_a vdd 0 sg13g2_buf_1
+xbuf_cmfb_p2 cmfb_p2 cmfb_p2_a vdd 0 sg13g2_buf_1
+
+ra_dacp0 a_dacp0_in a_dacp0_a 1k
+ra_dacp1 a_dacp1_in a_dacp1_a 1k
+ra_dacp2 a_dacp2_in a_dacp2_a 1k
+ra_dacp3 a_dacp3_in a_dacp3_a 1k
+ra_dacp4 a_dacp4_in a_dacp4_a 1k
+ra_dacp5 a_dacp5_in a_dacp5_a 1k
+ra_dacp6 a_dacp6_in a_dacp6_a 1k
+ra_dacp7 a_dacp7_in a_dacp7_a 1k
+ra_dacn0 a_dacn0_in a_dacn0_a 1k
+ra_dacn1 a_dacn1_in a_dacn1_a 1k
+ra_dacn2 a_dacn2_in a_dacn2_a 1k
+ra_dacn3 a_dacn3_in a_dacn3_a 1k
+ra_dacn4 a_dacn4_in a_dacn4_a 1k
+ra_dacn5 a_dacn5_in a_dacn5_a 1k
+ra_dacn6 a_dacn6_in a_dacn6_a 1k
+ra_dacn7 a_dacn7_in a_dacn7_a 1k
+xbuf_a_dacp0 a_dacp0 a_dacp0_a vdd 0 sg13g2_buf_1
+xbuf_a_dacp1 a_dacp1 a_dacp1_a vdd 0 sg13g2_buf_1
+xbuf_a_dacp2 a_dacp2 a_dacp2_a vdd 0 sg13g2_buf_1
+xbuf_a_dacp3 a_dacp3 a_dacp3_a vdd 0 sg13g2_buf_1
+xbuf_a_dacp4 a_dacp4 a_dacp4_a vdd 0 sg13g2_buf_1
+xbuf_a_dacp5 a_dacp5 a_dacp5_a vdd 0 sg13g2_buf_1
+xbuf_a_dacp6 a_dacp6 a_dacp6_a vdd 0 sg13g2_buf_1
+xbuf_a_dacp7 a_dacp7 a_dacp7_a vdd 0 sg13g2_buf_1
+xbuf_a_dacn0 a_dacn0 a_dacn0_a vdd 0 sg13g2_buf_1
+xbuf_a_dacn1 a_dacn1 a_dacn1_a vdd 0 sg13g2_buf_1
+xbuf_a_dacn2 a_dacn2 a_dacn2_a vdd 0 sg13g2_buf_1
+xbuf_a_dacn3 a_dacn3 a_dacn3_a vdd 0 sg13g2_buf_1
+xbuf_a_dacn4 a_dacn4 a_dacn4_a vdd 0 sg13g2_buf_1
+xbuf_a_dacn5 a_dacn5 a_dacn5_a vdd 0 sg13g2_buf_1
+xbuf_a_dacn6 a_dacn6 a_dacn6_a vdd 0 sg13g2_buf_1
+xbuf_a_dacn7 a_dacn7 a_dacn7_a vdd 0 sg13g2_buf_1
+
+rb_dacp4 b_idle_in b_dacp4_a 1k
+rb_dacp5 b_idle_in b_dacp5_a 1k
+rb_dacp6 b_idle_in b_dacp6_a 1k
+rb_dacp7 b_idle_in b_dacp7_a 1k
+rb_dacn0 b_idle_in b_dacn0_a 1k
+rb_dacn1 b_idle_in b_dacn1_a 1k
+rb_dacn2 b_idle_in b_dacn2_a 1k
+rb_dacn3 b_idle_in b_dacn3_a 1k
+xbuf_b_dacp4 b_dacp4 b_dacp4_a vdd 0 sg13g2_buf_1
+xbuf_b_dacp5 b_dacp5 b_dacp5_a vdd 0 sg13g2_buf_1
+xbuf_b_dacp6 b_dacp6 b_dacp6_a vdd 0 sg13g2_buf_1
+xbuf_b_dacp7 b_dacp7 b_dacp7_a vdd 0 sg13g2_buf_1
+xbuf_b_dacn0 b_dacn0 b_dacn0_a vdd 0 sg13g2_buf_1
+xbuf_b_dacn1 b_dacn1 b_dacn1_a vdd 0 sg13g2_buf_1
+xbuf_b_dacn2 b_dacn2 b_dacn2_a vdd 0 sg13g2_buf_1
+xbuf_b_dacn3 b_dacn3 b_dacn3_a vdd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save outp outn stair a_dacp0 a_dacp1 a_dacp2 a_dacp3 a_dacp4 a_dacp5 a_dacp6 a_dacp7
+let finish = points*period
+tran 50n $&finish
+let output = v(outp)-v(outn)
+
+* residue 10 us after bank A connects, just ahead of the clock edge
+shell rm -f residue.txt
+let point = 0
+while point < points
+  let moment = point*period + 36*cycle - 10n
+  meas tran input find v(stair) at=$&moment
+  meas tran residue find output at=$&moment
+  let code = -4
+  foreach unit 0 1 2 3 4 5 6 7
+    meas tran level find v(a_dacp$unit) at=$&moment
+    if level > 0.5
+      let code = code + 1
+    end
+  end
+  echo "$&code $&input $&residue" >> residue.txt
+  let point = point + 1
+end
+.endc
+.end

@@ -1,0 +1,215 @@
+"""Whole-converter transient deck: the analog macro at transistor level, the
+control logic in d_cosim under Icarus, kit buffers on every switch enable."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CLOCK_PERIOD = 0.5e-6
+CYCLES = 100
+CONVERSION = CYCLES * CLOCK_PERIOD
+# every source ramps up from zero, then the logic leaves reset once the bias has settled
+RAMP = 2e-6
+TIME_STEP = 200e-9
+RESET_RELEASE = 20.1e-6
+FIRST_EDGE = 20.25e-6
+SOURCE_OHMS = 1000.0
+REFERENCE_OHMS = 100.0
+VCM = 0.6
+
+# end of step 1's amplify phase, and the cycle after bank A's bottom plates open
+STEP1_END_CYCLE = 36.9
+INPUT_MOVE_CYCLE = 14
+
+BANK_BITS = ["top", "sum", "in", "out", "fb", "rst"] + \
+    [f"dacp{j}" for j in range(8)] + [f"dacn{j}" for j in range(8)]
+SHARED_BITS = ["cmp_in", "cmp_out", "cmp_sample", "cmp_tap", "cmp_strobe", "cmfb_p1", "cmfb_p2"]
+
+MACRO_PORTS = (["vinp", "vinn", "vrefp", "vrefn", "vcm", "iref"]
+               + [f"a_{name}" for name in BANK_BITS]
+               + [f"b_{name}" for name in BANK_BITS]
+               + SHARED_BITS
+               + [f"cmp{j}" for j in range(8)]
+               + ["vdd", "0"])
+
+
+def conversion_start(index):
+    return FIRST_EDGE + index * CONVERSION
+
+
+def input_sources(inputs):
+    """PWL of each input side: conversion n's value is applied after the
+    previous conversion's bottom plates have opened."""
+    points_p = [(0.0, 0.0), (RAMP, VCM + inputs[0] / 2)]
+    points_n = [(0.0, 0.0), (RAMP, VCM - inputs[0] / 2)]
+    for index in range(1, len(inputs)):
+        moved = conversion_start(index - 1) + INPUT_MOVE_CYCLE * CLOCK_PERIOD
+        before, after = inputs[index - 1], inputs[index]
+        points_p += [(moved, VCM + before / 2), (moved + 0.5e-6, VCM + after / 2)]
+        points_n += [(moved, VCM - before / 2), (moved + 0.5e-6, VCM - after / 2)]
+
+    def pwl(points):
+        return " ".join(f"{time:.9g} {value:.6f}" for time, value in points)
+
+    return pwl(points_p), pwl(points_n)
+
+
+def digital_names(prefix, bits):
+    return [f"{prefix}_{name}" for name in bits]
+
+
+EXTRA_OPTIONS = ""
+
+
+def build(inputs, trim, vvp, stop_conversions=None):
+    """Return the bench circuit (without models and cells) for the inputs."""
+    conversions = stop_conversions or len(inputs)
+    stop = conversion_start(conversions) + 1e-6
+    source_p, source_n = input_sources(inputs)
+    trim_bits = [(trim >> bit) & 1 for bit in range(6)]
+
+    lines = [
+        EXTRA_OPTIONS,
+        f".include {ROOT}/spice/ra_core.spice",
+        f".include {ROOT}/spice/flash.spice",
+        f".include {ROOT}/spice/asscyc10_analog.spice",
+        "",
+        f"vdd vdd 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
+        f"vdd_logic vddl 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
+        f"iref vdd iref pwl(0 0 {RAMP:.9g} 1u)",
+        f"vrefp_source vrefp_ideal 0 pwl(0 0 {RAMP:.9g} 1.0)",
+        f"vrefn_source vrefn_ideal 0 pwl(0 0 {RAMP:.9g} 0.2)",
+        f"vcm_source vcm_ideal 0 pwl(0 0 {RAMP:.9g} {VCM})",
+        f"rrefp vrefp_ideal vrefp {REFERENCE_OHMS}",
+        f"rrefn vrefn_ideal vrefn {REFERENCE_OHMS}",
+        f"rcm vcm_ideal vcm {REFERENCE_OHMS}",
+        f"vinp_source vinp_ideal 0 pwl({source_p})",
+        f"vinn_source vinn_ideal 0 pwl({source_n})",
+        f"rinp vinp_ideal vinp {SOURCE_OHMS}",
+        f"rinn vinn_ideal vinn {SOURCE_OHMS}",
+        "",
+        "* clock, reset and start, into the logic",
+        f"vclk clk 0 pulse(0 1.2 0.25u 2n 2n 248n {CLOCK_PERIOD:.9g})",
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 2e-9:.9g} 1.2)",
+        "vstart start 0 1.2",
+        "vlow low 0 0",
+        "vhigh high 0 1.2",
+    ]
+
+    trim_nodes = ["high" if bit else "low" for bit in reversed(trim_bits)]
+    analog_in = [f"cmp{j}" for j in reversed(range(8))] + trim_nodes + ["start", "rst_n", "clk"]
+    digital_in = [f"d_in{index}" for index in range(len(analog_in))]
+    lines += [
+        "",
+        "* logic inputs",
+        f"ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] bridge_in",
+        ".model bridge_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)",
+    ]
+
+    bank_a = digital_names("a", BANK_BITS)
+    bank_b = digital_names("b", BANK_BITS)
+    result = [f"code{bit}" for bit in range(10)] + ["done"]
+    raw = [f"raw{bit}" for bit in range(24)]
+    outputs = [f"d_{name}" for name in list(reversed(bank_a)) + list(reversed(bank_b))
+               + list(reversed(SHARED_BITS))]
+    unused = [f"d_{name}" for name in list(reversed(result)) + list(reversed(raw))]
+    lines += [
+        "",
+        "* control logic",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(outputs + unused)}] control",
+        f'.model control d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+    ]
+
+    enables = bank_a + bank_b + SHARED_BITS
+    lines += [
+        "",
+        "* logic outputs through kit buffers onto the switch enables",
+        f"aout [{' '.join('d_' + name for name in enables)}] "
+        f"[{' '.join('p_' + name for name in enables)}] bridge_out",
+        ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)",
+    ]
+    for name in enables:
+        lines.append(f"xdrive_{name} {name} p_{name} vddl 0 sg13g2_buf_1")
+
+    lines += [
+        "",
+        f"xadc {' '.join(MACRO_PORTS)} asscyc10_analog",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save xadc.outp xadc.outn vdd#branch vdd_logic#branch",
+        f"tran {TIME_STEP:.9g} {stop:.9g} uic",
+    ]
+    for index in range(conversions):
+        at = conversion_start(index) + STEP1_END_CYCLE * CLOCK_PERIOD
+        lines.append(f"meas tran residue{index} find v(xadc.outp,xadc.outn) at={at:.9g}")
+    lines.append(f"meas tran supply avg vdd#branch from={conversion_start(0):.9g} "
+                 f"to={conversion_start(conversions):.9g}")
+    lines.append(f"meas tran drivers avg vdd_logic#branch from={conversion_start(0):.9g} "
+                 f"to={conversion_start(conversions):.9g}")
+    lines += [
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    text = source.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + text)
+
+
+def run(folder, inputs, trim, vvp, header, netlist, conversions=None):
+    """Simulate, and return (records, measures): the logic's conversions and the deck's measures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    for stale in ("conversions.txt",):
+        (folder / stale).unlink(missing_ok=True)
+    shutil.copy(vvp, folder / "logic.vvp")
+    deck = folder / "converter.sp"
+    deck.write_text("asscyc10 converter\n"
+                    + Path(header).read_text()
+                    + Path(netlist).read_text()
+                    + build(inputs, trim, "logic.vvp", conversions)
+                    + ".end\n")
+    with open(folder / "ngspice.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    log_text = (folder / "ngspice.log").read_text(errors="replace")
+    if status.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small",
+                                           log_text):
+        raise RuntimeError(f"ngspice failed in {folder}, see ngspice.log")
+
+    records = read_records(folder / "conversions.txt")
+    measures = read_measures(log_text, [f"residue{index}" for index in range(conversions or len(inputs))]
+                             + ["supply", "drivers"])
+    expected = conversions or len(inputs)
+    if len(records) < expected:
+        raise RuntimeError(f"{len(records)} conversions recorded in {folder}, {expected} expected")
+    return records[:expected], measures
+
+
+def read_records(path):
+    if not path.exists():
+        raise RuntimeError(f"{path} is missing: the logic recorded no conversion")
+    records = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 3:
+            raise RuntimeError(f"unparsed conversion record: {line!r}")
+        records.append((float(fields[0]) * 1e-9, int(fields[1], 16), int(fields[2])))
+    return records
+
+
+def read_measures(log_text, names):
+    measures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log_text)
+        if not found:
+            raise RuntimeError(f"measure {name} is missing from the ngspice log")
+        measures[name] = float(found[-1])
+    return measures
