@@ -60,9 +60,9 @@ unit: logic
 
 # a few inputs at typical, as a first look at the converter
 convert: netlists logic
-	signoff sim signoff/asscyc10.toml converter --corner typical
+	python3 benches/convert.py
 
-test: all unit rtl-tests
+test: netlists logic unit rtl-tests
 	bash .ci/signoff
 
 clean:

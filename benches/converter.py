@@ -28,6 +28,11 @@ def read_inputs(path):
     return values
 
 
+def cpu_seconds(started):
+    children = os.times()
+    return children.children_user + children.children_system + time.process_time() - started
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -39,22 +44,21 @@ def main():
     started = time.process_time()
 
     # tester inputs, raw codes, trim word
-    records, measures = converter_deck.run(folder / "tester", TESTER_INPUTS, 0, vvp, header, netlist)
+    records, residues = converter_deck.run_chunks(folder / "tester", TESTER_INPUTS, 0, vvp, header, netlist)
     table = folder / "tester_raw.txt"
     table.write_text("".join(f"{value:.4f} 0x{raw:06x}\n"
                              for value, (_, raw, _) in zip(TESTER_INPUTS, records)))
     word, step = trim.choose_trim(trim.read_conversions(table))
-    residues = [measures[f"residue{index}"] for index in range(len(TESTER_INPUTS))]
 
     # DC inputs at that word
-    records, measures = converter_deck.run(folder / "dc", dc_inputs, word, vvp, header, netlist)
+    records, dc_residues = converter_deck.run_chunks(folder / "dc", dc_inputs, word, vvp, header, netlist)
     codes = [code for _, _, code in records]
     for value, (_, raw, code) in zip(dc_inputs, records):
         expected = trim.reconstruct(raw, word)[1]
         if code != expected:
             raise RuntimeError(f"the logic gave code {code} for raw 0x{raw:06x}, the combiner's "
                                f"arithmetic gives {expected}")
-    residues += [measures[f"residue{index}"] for index in range(len(dc_inputs))]
+    residues += dc_residues
     inl, offset, gain_error = linearity.fit(dc_inputs, codes)
 
     with open(folder / "codes.txt", "w") as listing:
@@ -67,7 +71,7 @@ def main():
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain_error_pct = {gain_error:.4f}")
     print(f"residue_max_v = {max(abs(value) for value in residues):.4f}")
-    print(f"cpu_s = {time.process_time() - started:.0f}")
+    print(f"cpu_s = {cpu_seconds(started):.0f}")
 
 
 if __name__ == "__main__":

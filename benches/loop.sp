@@ -1,113 +1,134 @@
 * asscyc10 loop gain of the ota in the amplify-phase network
 
+.include $ROOT/spice/flash.spice
+
 vdd vdd 0 {vdd}
 iref vdd iref 1u
 vcm vcm 0 0.6
 vrefp vrefp 0 1.0
 vrefn vrefn 0 0.2
 
+* input sources at zero, 1 kOhm a side
+rinp vcm vinp 1k
+rinn vcm vinn 1k
+
 xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd 0 bias
-xota gp gn outp outn cmco vbp vbpc vbnc vdd 0 ota
+
+* ota and cmfb, inputs crossed as in ra_core
+xota gn gp outp outn cmco vbp vbpc vbnc vdd 0 ota
 xcmfb outp outn vcm vbn cmcf p1 p2 vdd 0 cmfb
 
-* cmfb held in its p2 state
-vp1 p1in 0 0
-vp2 p2in 0 {vdd}
-rp1 p1in p1a 1k
-rp2 p2in p2a 1k
-xbuf1 p1 p1a vdd 0 sg13g2_buf_1
-xbuf2 p2 p2a vdd 0 sg13g2_buf_1
+* bank A holds the sample and amplifies with k = 0
+xbanka
++ botpa0 botpa1 botpa2 botpa3 botpa4 botpa5 botpa6 botpa7
++ botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7
++ sump sumn outp outn vcmi vcm a_top a_sum a_fb a_rst vdd 0 cap_bank
+xswitchesa vinp vinn outp outn vrefp vrefn a_in a_out
++ a_dachi a_dachi a_dachi a_dachi a_daclo a_daclo a_daclo a_daclo
++ a_daclo a_daclo a_daclo a_daclo a_dachi a_dachi a_dachi a_dachi
++ botpa0 botpa1 botpa2 botpa3 botpa4 botpa5 botpa6 botpa7
++ botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7 vdd 0 bottom_switches
+
+* bank B samples the output
+xbankb
++ botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
++ botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7
++ sump sumn outp outn vcmi vcm b_top b_sum b_fb b_rst vdd 0 cap_bank
+xswitchesb vinp vinn outp outn vrefp vrefn b_in b_out
++ b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo
++ b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo
++ botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
++ botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7 vdd 0 bottom_switches
+
+* comparators sample the output
+xflash vinp vinn outp outn vrefp vrefn vcmc cmp_in cmp_out cmp_tap cmp_sample cmp_strobe
++ d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 flash
+
+* wiring estimates of ra_core and asscyc10_analog
+cwire_sump sump 0 30f
+cwire_sumn sumn 0 30f
+cwire_cmc cmco 0 20f
+cwire_outp outp 0 140f
+cwire_outn outn 0 140f
+cwire_vinp vinp 0 80f
+cwire_vinn vinn 0 80f
+cwire_vrefp vrefp 0 100f
+cwire_vrefn vrefn 0 100f
+
+* enables from dc levels through kit buffers
+von on 0 {vdd}
+voff off 0 0
+ra_top off a_top_a 1k
+ra_sum on a_sum_a 1k
+ra_fb on a_fb_a 1k
+ra_rst off a_rst_a 1k
+ra_in off a_in_a 1k
+ra_out off a_out_a 1k
+ra_dachi on a_dachi_a 1k
+ra_daclo off a_daclo_a 1k
+rb_top on b_top_a 1k
+rb_sum off b_sum_a 1k
+rb_fb off b_fb_a 1k
+rb_rst on b_rst_a 1k
+rb_in off b_in_a 1k
+rb_out on b_out_a 1k
+rb_daclo off b_daclo_a 1k
+rcmp_in off cmp_in_a 1k
+rcmp_out on cmp_out_a 1k
+rcmp_tap off cmp_tap_a 1k
+rcmp_sample on cmp_sample_a 1k
+rcmp_strobe off cmp_strobe_a 1k
+rp1 off p1_a 1k
+rp2 on p2_a 1k
+xbuf_a_top a_top a_top_a vdd 0 sg13g2_buf_1
+xbuf_a_sum a_sum a_sum_a vdd 0 sg13g2_buf_1
+xbuf_a_fb a_fb a_fb_a vdd 0 sg13g2_buf_1
+xbuf_a_rst a_rst a_rst_a vdd 0 sg13g2_buf_1
+xbuf_a_in a_in a_in_a vdd 0 sg13g2_buf_1
+xbuf_a_out a_out a_out_a vdd 0 sg13g2_buf_1
+xbuf_a_dachi a_dachi a_dachi_a vdd 0 sg13g2_buf_1
+xbuf_a_daclo a_daclo a_daclo_a vdd 0 sg13g2_buf_1
+xbuf_b_top b_top b_top_a vdd 0 sg13g2_buf_1
+xbuf_b_sum b_sum b_sum_a vdd 0 sg13g2_buf_1
+xbuf_b_fb b_fb b_fb_a vdd 0 sg13g2_buf_1
+xbuf_b_rst b_rst b_rst_a vdd 0 sg13g2_buf_1
+xbuf_b_in b_in b_in_a vdd 0 sg13g2_buf_1
+xbuf_b_out b_out b_out_a vdd 0 sg13g2_buf_1
+xbuf_b_daclo b_daclo b_daclo_a vdd 0 sg13g2_buf_1
+xbuf_cmp_in cmp_in cmp_in_a vdd 0 sg13g2_buf_1
+xbuf_cmp_out cmp_out cmp_out_a vdd 0 sg13g2_buf_1
+xbuf_cmp_tap cmp_tap cmp_tap_a vdd 0 sg13g2_buf_1
+xbuf_cmp_sample cmp_sample cmp_sample_a vdd 0 sg13g2_buf_1
+xbuf_cmp_strobe cmp_strobe cmp_strobe_a vdd 0 sg13g2_buf_1
+xbuf_p1 p1 p1_a vdd 0 sg13g2_buf_1
+xbuf_p2 p2 p2_a vdd 0 sg13g2_buf_1
 
 * loop breaks
-vinjp gp sp dc 0 ac 0
-vinjn gn sn dc 0 ac 0
+vinjp gp sump dc 0 ac 0
+vinjn gn sumn dc 0 ac 0
 vinjc cmco cmcf dc 0 ac 0
 iinjp 0 gp dc 0 ac 0
 iinjn 0 gn dc 0 ac 0
 iinjc 0 cmco dc 0 ac 0
 
-* holding bank, summing node p
-xdp1 sp vrefp cap_cmim w=10u l=10u m=1
-xdp2 sp vrefn cap_cmim w=10u l=10u m=1
-xdp3 sp vrefp cap_cmim w=10u l=10u m=1
-xdp4 sp vrefn cap_cmim w=10u l=10u m=1
-xdp5 sp vrefp cap_cmim w=10u l=10u m=1
-xdp6 sp vrefn cap_cmim w=10u l=10u m=1
-xdp7 sp vrefp cap_cmim w=10u l=10u m=1
-xdp8 sp vrefn cap_cmim w=10u l=10u m=1
-xfp1 sp outn cap_cmim w=10u l=10u m=1
-xfp2 sp outn cap_cmim w=10u l=10u m=1
-cwsp sp 0 80f
-
-* holding bank, summing node n
-xdn1 sn vrefn cap_cmim w=10u l=10u m=1
-xdn2 sn vrefp cap_cmim w=10u l=10u m=1
-xdn3 sn vrefn cap_cmim w=10u l=10u m=1
-xdn4 sn vrefp cap_cmim w=10u l=10u m=1
-xdn5 sn vrefn cap_cmim w=10u l=10u m=1
-xdn6 sn vrefp cap_cmim w=10u l=10u m=1
-xdn7 sn vrefn cap_cmim w=10u l=10u m=1
-xdn8 sn vrefp cap_cmim w=10u l=10u m=1
-xfn1 sn outp cap_cmim w=10u l=10u m=1
-xfn2 sn outp cap_cmim w=10u l=10u m=1
-cwsn sn 0 80f
-
-* sampling bank and comparators on outp
-xlp1 vcmi outp cap_cmim w=10u l=10u m=1
-xlp2 vcmi outp cap_cmim w=10u l=10u m=1
-xlp3 vcmi outp cap_cmim w=10u l=10u m=1
-xlp4 vcmi outp cap_cmim w=10u l=10u m=1
-xlp5 vcmi outp cap_cmim w=10u l=10u m=1
-xlp6 vcmi outp cap_cmim w=10u l=10u m=1
-xlp7 vcmi outp cap_cmim w=10u l=10u m=1
-xlp8 vcmi outp cap_cmim w=10u l=10u m=1
-xkp1 vcmc outp cap_cmim w=5.77u l=5.77u m=1
-xkp2 vcmc outp cap_cmim w=5.77u l=5.77u m=1
-xkp3 vcmc outp cap_cmim w=5.77u l=5.77u m=1
-xkp4 vcmc outp cap_cmim w=5.77u l=5.77u m=1
-xkp5 vcmc outp cap_cmim w=5.77u l=5.77u m=1
-xkp6 vcmc outp cap_cmim w=5.77u l=5.77u m=1
-xkp7 vcmc outp cap_cmim w=5.77u l=5.77u m=1
-xkp8 vcmc outp cap_cmim w=5.77u l=5.77u m=1
-cwop outp 0 100f
-
-* sampling bank and comparators on outn
-xln1 vcmi outn cap_cmim w=10u l=10u m=1
-xln2 vcmi outn cap_cmim w=10u l=10u m=1
-xln3 vcmi outn cap_cmim w=10u l=10u m=1
-xln4 vcmi outn cap_cmim w=10u l=10u m=1
-xln5 vcmi outn cap_cmim w=10u l=10u m=1
-xln6 vcmi outn cap_cmim w=10u l=10u m=1
-xln7 vcmi outn cap_cmim w=10u l=10u m=1
-xln8 vcmi outn cap_cmim w=10u l=10u m=1
-xkn1 vcmc outn cap_cmim w=5.77u l=5.77u m=1
-xkn2 vcmc outn cap_cmim w=5.77u l=5.77u m=1
-xkn3 vcmc outn cap_cmim w=5.77u l=5.77u m=1
-xkn4 vcmc outn cap_cmim w=5.77u l=5.77u m=1
-xkn5 vcmc outn cap_cmim w=5.77u l=5.77u m=1
-xkn6 vcmc outn cap_cmim w=5.77u l=5.77u m=1
-xkn7 vcmc outn cap_cmim w=5.77u l=5.77u m=1
-xkn8 vcmc outn cap_cmim w=5.77u l=5.77u m=1
-cwon outn 0 100f
-
 * bench-only dc paths: the summing nodes and cmc float in the circuit, so 1 GH inductors
 * close the loops at dc and open above a few kHz, and vdiff sets the differential output
 vdiff dnode 0 0
-esp kp 0 vol='v(outn)+v(vcmi)-v(vcm)+v(dnode)/2'
-esn kn 0 vol='v(outp)+v(vcmi)-v(vcm)-v(dnode)/2'
-lsp kp sp 1g
-lsn kn sn 1g
+esp kp 0 vol='v(outp)+v(vcmi)-v(vcm)-v(dnode)/2'
+esn kn 0 vol='v(outn)+v(vcmi)-v(vcm)+v(dnode)/2'
+lsp kp sump 1g
+lsn kn sumn 1g
 ecm kc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn)'
 lcm kc cmcf 1g
 
 .control
 set num_threads=1
-save outp outn gp gn sp sn cmco cmcf vinjp#branch vinjn#branch vinjc#branch
+save outp outn gp gn sump sumn cmco cmcf vinjp#branch vinjn#branch vinjc#branch
 
 * dc gain over the output swing
 dc vdiff -0.5 0.5 0.005
 let outd = v(outp)-v(outn)
-let ind = v(gp)-v(gn)
+let ind = v(gn)-v(gp)
 let gain = deriv(outd)/deriv(ind)
 meas dc gain_lo find gain when outd=-0.45
 meas dc gain_hi find gain when outd=0.45
@@ -121,7 +142,7 @@ alter vinjp acmag=0.5
 alter vinjn acmag=0.5
 alter vinjn acphase=180
 ac dec 40 100 1g
-let tv = -(v(sp)-v(sn))/(v(gp)-v(gn))
+let tv = -(v(sump)-v(sumn))/(v(gp)-v(gn))
 alter vinjp acmag=0
 alter vinjn acmag=0
 alter iinjp acmag=0.5

@@ -97,38 +97,38 @@ rinn sourcen vinn 1k
 * enable timing of one point in cycles: bank A samples 0 to 11 (bottom plates to 12),
 * bank B is cleared 1 to 3 and holds the ota at k = 0 from 5 to 14, bank A amplifies
 * from 16 to 38 and bank B samples the output from 16 to 36 (bottom plates 17 to 37)
-va_top a_top_in 0 pulse(0 {vdd} 0 1n 1n {12*cycle-1n} {period})
-va_in a_in_in 0 pulse(0 {vdd} 0 1n 1n {13*cycle-1n} {period})
-va_amp a_amp_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period})
-vb_clear b_top_in b_track_in pulse(0 {vdd} {cycle} 1n 1n {3*cycle-1n} {period})
-vb_track b_track_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {21*cycle-1n} {period})
-vb_out b_out_in 0 pulse(0 {vdd} {17*cycle} 1n 1n {21*cycle-1n} {period})
-vb_hold b_hold_in 0 pulse(0 {vdd} {5*cycle} 1n 1n {10*cycle-1n} {period})
-vb_idle b_idle_in 0 pulse(0 {vdd} 0 1n 1n {15*cycle-1n} {period})
+va_top a_top_in 0 pulse(0 {vdd} 0 0.2n 0.2n {12*cycle-0.2n} {period})
+va_in a_in_in 0 pulse(0 {vdd} 0 0.2n 0.2n {13*cycle-0.2n} {period})
+va_amp a_amp_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+vb_clear b_top_in b_track_in pulse(0 {vdd} {cycle} 0.2n 0.2n {3*cycle-0.2n} {period})
+vb_track b_track_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {21*cycle-0.2n} {period})
+vb_out b_out_in 0 pulse(0 {vdd} {17*cycle} 0.2n 0.2n {21*cycle-0.2n} {period})
+vb_hold b_hold_in 0 pulse(0 {vdd} {5*cycle} 0.2n 0.2n {10*cycle-0.2n} {period})
+vb_idle b_idle_in 0 pulse(0 {vdd} 0 0.2n 0.2n {15*cycle-0.2n} {period})
 voff off_in 0 0
 
 * cmfb refresh, one cycle each in four
-vcmfb_p1 cmfb_p1_in 0 pulse(0 {vdd} 0 1n 1n {cycle-1n} {4*cycle})
-vcmfb_p2 cmfb_p2_in 0 pulse(0 {vdd} {2*cycle} 1n 1n {cycle-1n} {4*cycle})
+vcmfb_p1 cmfb_p1_in 0 pulse(0 {vdd} 0 0.2n 0.2n {cycle-0.2n} {4*cycle})
+vcmfb_p2 cmfb_p2_in 0 pulse(0 {vdd} {2*cycle} 0.2n 0.2n {cycle-0.2n} {4*cycle})
 
 * forced step code, segments k = -4 to 4 in turn, five points each
 * unit j is on vrefp from point 5 (j + 1) on and on vrefn before
-va_dacp0 a_dacp0_in 0 pulse(0 {vdd} {5*period+16*cycle} 1n 1n {23*cycle-1n} {period})
-va_dacp1 a_dacp1_in 0 pulse(0 {vdd} {10*period+16*cycle} 1n 1n {23*cycle-1n} {period})
-va_dacp2 a_dacp2_in 0 pulse(0 {vdd} {15*period+16*cycle} 1n 1n {23*cycle-1n} {period})
-va_dacp3 a_dacp3_in 0 pulse(0 {vdd} {20*period+16*cycle} 1n 1n {23*cycle-1n} {period})
-va_dacp4 a_dacp4_in 0 pulse(0 {vdd} {25*period+16*cycle} 1n 1n {23*cycle-1n} {period})
-va_dacp5 a_dacp5_in 0 pulse(0 {vdd} {30*period+16*cycle} 1n 1n {23*cycle-1n} {period})
-va_dacp6 a_dacp6_in 0 pulse(0 {vdd} {35*period+16*cycle} 1n 1n {23*cycle-1n} {period})
-va_dacp7 a_dacp7_in 0 pulse(0 {vdd} {40*period+16*cycle} 1n 1n {23*cycle-1n} {period})
-va_dacn0 a_dacn0_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 5)
-va_dacn1 a_dacn1_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 10)
-va_dacn2 a_dacn2_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 15)
-va_dacn3 a_dacn3_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 20)
-va_dacn4 a_dacn4_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 25)
-va_dacn5 a_dacn5_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 30)
-va_dacn6 a_dacn6_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 35)
-va_dacn7 a_dacn7_in 0 pulse(0 {vdd} {16*cycle} 1n 1n {23*cycle-1n} {period} 40)
+va_dacp0 a_dacp0_in 0 pulse(0 {vdd} {5*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+va_dacp1 a_dacp1_in 0 pulse(0 {vdd} {10*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+va_dacp2 a_dacp2_in 0 pulse(0 {vdd} {15*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+va_dacp3 a_dacp3_in 0 pulse(0 {vdd} {20*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+va_dacp4 a_dacp4_in 0 pulse(0 {vdd} {25*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+va_dacp5 a_dacp5_in 0 pulse(0 {vdd} {30*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+va_dacp6 a_dacp6_in 0 pulse(0 {vdd} {35*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+va_dacp7 a_dacp7_in 0 pulse(0 {vdd} {40*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
+va_dacn0 a_dacn0_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 5)
+va_dacn1 a_dacn1_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 10)
+va_dacn2 a_dacn2_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 15)
+va_dacn3 a_dacn3_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 20)
+va_dacn4 a_dacn4_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 25)
+va_dacn5 a_dacn5_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 30)
+va_dacn6 a_dacn6_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 35)
+va_dacn7 a_dacn7_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 40)
 
 * enable drivers
 ra_top a_top_in a_top_a 1k

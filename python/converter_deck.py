@@ -12,11 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 0.5e-6
 CYCLES = 100
 CONVERSION = CYCLES * CLOCK_PERIOD
-# every source ramps up from zero, then the logic leaves reset once the bias has settled
+# every source ramps up from zero, the logic leaves reset and refreshes the cmfb, and start
+# rises once the bias has settled
 RAMP = 2e-6
 TIME_STEP = 200e-9
-RESET_RELEASE = 20.1e-6
-FIRST_EDGE = 20.25e-6
+RESET_RELEASE = 2.6e-6
+START_RISE = 8.0e-6
+FIRST_EDGE = 8.25e-6
 SOURCE_OHMS = 1000.0
 REFERENCE_OHMS = 100.0
 VCM = 0.6
@@ -62,7 +64,12 @@ def digital_names(prefix, bits):
     return [f"{prefix}_{name}" for name in bits]
 
 
-EXTRA_OPTIONS = ""
+# KLU and a looser reltol cut the run time of 1,000 MOSFETs by three; the residue bench,
+# at the kit's tighter reltol, judges the amplifier's accuracy
+OPTIONS = ".option klu reltol=1e-3"
+
+# conversions a process: the chunks of one run go side by side, each from power-up
+CHUNK = 2
 
 
 def build(inputs, trim, vvp, stop_conversions=None):
@@ -73,14 +80,15 @@ def build(inputs, trim, vvp, stop_conversions=None):
     trim_bits = [(trim >> bit) & 1 for bit in range(6)]
 
     lines = [
-        EXTRA_OPTIONS,
+        OPTIONS,
         f".include {ROOT}/spice/ra_core.spice",
         f".include {ROOT}/spice/flash.spice",
         f".include {ROOT}/spice/asscyc10_analog.spice",
         "",
         f"vdd vdd 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
         f"vdd_logic vddl 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
-        f"iref vdd iref pwl(0 0 {RAMP:.9g} 1u)",
+        f"vdd_reference vddr 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
+        f"iref vddr iref pwl(0 0 {RAMP:.9g} 1u)",
         f"vrefp_source vrefp_ideal 0 pwl(0 0 {RAMP:.9g} 1.0)",
         f"vrefn_source vrefn_ideal 0 pwl(0 0 {RAMP:.9g} 0.2)",
         f"vcm_source vcm_ideal 0 pwl(0 0 {RAMP:.9g} {VCM})",
@@ -95,7 +103,7 @@ def build(inputs, trim, vvp, stop_conversions=None):
         "* clock, reset and start, into the logic",
         f"vclk clk 0 pulse(0 1.2 0.25u 2n 2n 248n {CLOCK_PERIOD:.9g})",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 2e-9:.9g} 1.2)",
-        "vstart start 0 1.2",
+        f"vstart start 0 pwl(0 0 {START_RISE:.9g} 0 {START_RISE + 2e-9:.9g} 1.2)",
         "vlow low 0 0",
         "vhigh high 0 1.2",
     ]
@@ -143,10 +151,11 @@ def build(inputs, trim, vvp, stop_conversions=None):
         "set num_threads=1",
         "save xadc.outp xadc.outn vdd#branch vdd_logic#branch",
         f"tran {TIME_STEP:.9g} {stop:.9g} uic",
+        "let residue = v(xadc.outp) - v(xadc.outn)",
     ]
     for index in range(conversions):
         at = conversion_start(index) + STEP1_END_CYCLE * CLOCK_PERIOD
-        lines.append(f"meas tran residue{index} find v(xadc.outp,xadc.outn) at={at:.9g}")
+        lines.append(f"meas tran residue{index} find residue at={at:.9g}")
     lines.append(f"meas tran supply avg vdd#branch from={conversion_start(0):.9g} "
                  f"to={conversion_start(conversions):.9g}")
     lines.append(f"meas tran drivers avg vdd_logic#branch from={conversion_start(0):.9g} "
@@ -160,11 +169,30 @@ def build(inputs, trim, vvp, stop_conversions=None):
 def spiceinit(folder):
     source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     text = source.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + text)
+    # ngspice cuts trtol to 1 for XSPICE devices, which doubles the time points here
+    (folder / ".spiceinit").write_text("set num_threads=1\nset xtrtol=7\n" + text)
+
+
+def run_chunks(folder, inputs, trim, vvp, header, netlist):
+    """Simulate the inputs CHUNK at a time in parallel processes, each from power-up,
+    and return the logic's records and the deck's measures in input order."""
+    chunks = [inputs[start:start + CHUNK] for start in range(0, len(inputs), CHUNK)]
+    jobs = [start_run(folder / f"chunk{index}", chunk, trim, vvp, header, netlist)
+            for index, chunk in enumerate(chunks)]
+    records, measures = [], []
+    for job in jobs:
+        chunk_records, chunk_measures = finish_run(*job)
+        records += chunk_records
+        measures += [chunk_measures[f"residue{index}"] for index in range(len(chunk_records))]
+    return records, measures
 
 
 def run(folder, inputs, trim, vvp, header, netlist, conversions=None):
     """Simulate, and return (records, measures): the logic's conversions and the deck's measures."""
+    return finish_run(*start_run(folder, inputs, trim, vvp, header, netlist, conversions))
+
+
+def start_run(folder, inputs, trim, vvp, header, netlist, conversions=None):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     for stale in ("conversions.txt",):
@@ -176,18 +204,24 @@ def run(folder, inputs, trim, vvp, header, netlist, conversions=None):
                     + Path(netlist).read_text()
                     + build(inputs, trim, "logic.vvp", conversions)
                     + ".end\n")
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    log = open(folder / "ngspice.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    return folder, process, log, len(inputs), conversions
+
+
+def finish_run(folder, process, log, count, conversions):
+    returncode = process.wait()
+    log.close()
     log_text = (folder / "ngspice.log").read_text(errors="replace")
-    if status.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small",
+    if returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small",
                                            log_text):
         raise RuntimeError(f"ngspice failed in {folder}, see ngspice.log")
 
     records = read_records(folder / "conversions.txt")
-    measures = read_measures(log_text, [f"residue{index}" for index in range(conversions or len(inputs))]
+    expected = conversions or count
+    measures = read_measures(log_text, [f"residue{index}" for index in range(expected)]
                              + ["supply", "drivers"])
-    expected = conversions or len(inputs)
     if len(records) < expected:
         raise RuntimeError(f"{len(records)} conversions recorded in {folder}, {expected} expected")
     return records[:expected], measures

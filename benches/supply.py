@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Supply bench: two conversions after reset; analog and driver current from the
+transient, logic current from OpenSTA on the synthesized netlist with the same run's activity."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+import converter_deck
+
+INPUTS = [0.05, -0.45]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vvp = ROOT / "build/cosim/asscyc10_gates.vvp"
+    if not vvp.exists():
+        raise RuntimeError(f"{vvp} is missing: run make first")
+
+    _, measures = converter_deck.run(folder / "supply", INPUTS, 0, vvp,
+                                     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    analog_ua = -(measures["supply"] + measures["drivers"]) * 1e6
+
+    # the logic draws nothing in co-simulation: its share is a Liberty estimate
+    vcd = folder / "supply" / "activity.vcd"
+    report = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/power.tcl")],
+                            cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, LOGIC_VCD=str(vcd)))
+    (folder / "power.log").write_text(report.stdout + report.stderr)
+    found = re.findall(r"(?m)^logic_ua = (\S+)$", report.stdout)
+    if report.returncode != 0 or len(found) != 1:
+        raise RuntimeError(f"OpenSTA gave no logic power, see {folder / 'power.log'}")
+    logic_ua = float(found[0])
+
+    print(f"analog_ua = {analog_ua:.3f}")
+    print(f"logic_ua = {logic_ua:.3f}")
+    print(f"idd_ua = {analog_ua + logic_ua:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        sys.exit(1)

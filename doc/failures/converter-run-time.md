@@ -1,0 +1,7 @@
+# Converter run time
+
+The first converter runs advanced about 6 us of simulated time a minute, so a run of sixteen conversions (800 us) would have taken over two hours of CPU time.
+
+Cause: about 1,000 PSP transistors are evaluated at every Newton iteration (9 to 13 ms an iteration), and ngspice cuts the truncation-error tolerance trtol from 7 to 1 once the circuit holds XSPICE devices, which the co-simulated logic and its bridges are. A 30 us profile at reltol 1e-4 took 10,398 iterations.
+
+Fix: the converter deck sets `xtrtol=7` in its .spiceinit, solves with KLU and relaxes reltol to 1e-3 (6,444 iterations for the same 30 us, and the same codes on the two inputs tried at 1e-4). The residue bench keeps reltol at 1e-4 and judges the amplifier's accuracy. The conversions run two to a process, side by side, each process from power-up. The CPU time of a converter run is still about an hour, so the bench's time-out is 90 minutes.
