@@ -159,7 +159,14 @@ meas ac ugf_hz when tdm_db=0
 meas ac ph_dm find tdm_ph at=ugf_hz
 let pm_deg = 180+ph_dm
 let ugf_mhz = ugf_hz/1e6
-print pm_deg ugf_mhz
+meas ac dm_low_db find tdm_db at=1e3
+
+* a margin counts only for a loop with gain at low frequency and a phase that has not wrapped
+if dm_low_db > 20 & pm_deg > 0 & pm_deg < 180
+  print pm_deg ugf_mhz
+else
+  echo "differential loop gain at 1 kHz $&dm_low_db dB, phase margin $&pm_deg deg: not a valid margin"
+end
 
 * common-mode loop through the cmfb
 alter iinjp acmag=0
@@ -180,6 +187,11 @@ meas ac ugf_cm_hz when tcm_db=0
 meas ac ph_cm find tcm_ph at=ugf_cm_hz
 let pm_cm_deg = 180+ph_cm
 let ugf_cm_mhz = ugf_cm_hz/1e6
-print pm_cm_deg ugf_cm_mhz
+meas ac cm_low_db find tcm_db at=1e3
+if cm_low_db > 20 & pm_cm_deg > 0 & pm_cm_deg < 180
+  print pm_cm_deg ugf_cm_mhz
+else
+  echo "common-mode loop gain at 1 kHz $&cm_low_db dB, phase margin $&pm_cm_deg deg: not a valid margin"
+end
 .endc
 .end

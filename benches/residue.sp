@@ -35,8 +35,8 @@ xswitchesb vinp vinn outp outn vrefp vrefn off b_out
 + botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
 + botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7 vdd 0 bottom_switches
 
-* the flash is left out to keep the run short: the comparators load each output
-* with their eight 50 fF input capacitors, held on the output throughout
+* the flash is left out to keep the run short, so each output carries the eight
+* 50 fF comparator input capacitors throughout
 xloadp vcmc outp cap_cmim w=5.77u l=5.77u m=8
 xloadn vcmc outn cap_cmim w=5.77u l=5.77u m=8
 
@@ -49,7 +49,8 @@ cwire_outp outp 0 120f
 cwire_outn outn 0 120f
 cwire_vcmc vcmc 0 40f
 
-* differential input staircase, 45 points, changed while the bottom plates are open
+* differential input staircase, changed while the bottom plates are open
+* the end segments step by 25 mV so that each keeps five points within 0.8 V
 vstair stair 0 pwl(0 -0.8
 + 19u -0.8 19.01u -0.775
 + 39u -0.775 39.01u -0.75
@@ -94,9 +95,10 @@ evinn sourcen vcm stair 0 -0.5
 rinp sourcep vinp 1k
 rinn sourcen vinn 1k
 
-* enable timing of one point in cycles: bank A samples 0 to 11 (bottom plates to 12),
-* bank B is cleared 1 to 3 and holds the ota at k = 0 from 5 to 14, bank A amplifies
-* from 16 to 38 and bank B samples the output from 16 to 36 (bottom plates 17 to 37)
+* one point takes 40 cycles. bank a samples in cycles 0 to 11 and its bottom plates
+* open after 12. bank b is cleared in 1 to 3 and holds the ota at k = 0 in 5 to 14.
+* bank a amplifies in 16 to 38, while bank b tracks the output in 16 to 36 with its
+* bottom plates on the output in 17 to 37.
 va_top a_top_in 0 pulse(0 {vdd} 0 0.2n 0.2n {12*cycle-0.2n} {period})
 va_in a_in_in 0 pulse(0 {vdd} 0 0.2n 0.2n {13*cycle-0.2n} {period})
 va_amp a_amp_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
@@ -215,7 +217,7 @@ let finish = points*period
 tran 50n $&finish
 let output = v(outp)-v(outn)
 
-* residue 10 us after bank A connects, just ahead of the clock edge
+* residue 10 us after bank a connects, just ahead of the clock edge
 shell rm -f residue.txt
 let point = 0
 while point < points

@@ -60,6 +60,16 @@ def input_sources(inputs):
     return pwl(points_p), pwl(points_n)
 
 
+def reset_points(reset):
+    points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + 2e-9, 1.2)]
+    if reset:
+        cycle, conversion = reset
+        fall = conversion_start(0) + (cycle + 0.3) * CLOCK_PERIOD
+        rise = conversion_start(conversion) - 0.2 * CLOCK_PERIOD
+        points += [(fall, 1.2), (fall + 2e-9, 0.0), (rise, 0.0), (rise + 2e-9, 1.2)]
+    return " ".join(f"{time:.9g} {value:g}" for time, value in points)
+
+
 def digital_names(prefix, bits):
     return [f"{prefix}_{name}" for name in bits]
 
@@ -72,9 +82,11 @@ OPTIONS = ".option klu reltol=1e-3"
 CHUNK = 2
 
 
-def build(inputs, trim, vvp, stop_conversions=None):
-    """Return the bench circuit (without models and cells) for the inputs."""
-    conversions = stop_conversions or len(inputs)
+def build(inputs, trim, vvp, reset=None):
+    """Return the bench circuit (without models and cells) for the inputs; reset, if
+    given, is a (cycle, conversion) pair: rst_n falls at that cycle of conversion 0 and
+    rises just before that conversion starts."""
+    conversions = len(inputs)
     stop = conversion_start(conversions) + 1e-6
     source_p, source_n = input_sources(inputs)
     trim_bits = [(trim >> bit) & 1 for bit in range(6)]
@@ -102,7 +114,7 @@ def build(inputs, trim, vvp, stop_conversions=None):
         "",
         "* clock, reset and start, into the logic",
         f"vclk clk 0 pulse(0 1.2 0.25u 2n 2n 248n {CLOCK_PERIOD:.9g})",
-        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 2e-9:.9g} 1.2)",
+        f"vrst rst_n 0 pwl({reset_points(reset)})",
         f"vstart start 0 pwl(0 0 {START_RISE:.9g} 0 {START_RISE + 2e-9:.9g} 1.2)",
         "vlow low 0 0",
         "vhigh high 0 1.2",
@@ -187,12 +199,12 @@ def run_chunks(folder, inputs, trim, vvp, header, netlist):
     return records, measures
 
 
-def run(folder, inputs, trim, vvp, header, netlist, conversions=None):
+def run(folder, inputs, trim, vvp, header, netlist, reset=None):
     """Simulate, and return (records, measures): the logic's conversions and the deck's measures."""
-    return finish_run(*start_run(folder, inputs, trim, vvp, header, netlist, conversions))
+    return finish_run(*start_run(folder, inputs, trim, vvp, header, netlist, reset))
 
 
-def start_run(folder, inputs, trim, vvp, header, netlist, conversions=None):
+def start_run(folder, inputs, trim, vvp, header, netlist, reset=None):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     for stale in ("conversions.txt",):
@@ -202,15 +214,16 @@ def start_run(folder, inputs, trim, vvp, header, netlist, conversions=None):
     deck.write_text("asscyc10 converter\n"
                     + Path(header).read_text()
                     + Path(netlist).read_text()
-                    + build(inputs, trim, "logic.vvp", conversions)
+                    + build(inputs, trim, "logic.vvp", reset)
                     + ".end\n")
     log = open(folder / "ngspice.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    return folder, process, log, len(inputs), conversions
+    done = len(inputs) - (1 if reset else 0)
+    return folder, process, log, len(inputs), done
 
 
-def finish_run(folder, process, log, count, conversions):
+def finish_run(folder, process, log, count, done):
     returncode = process.wait()
     log.close()
     log_text = (folder / "ngspice.log").read_text(errors="replace")
@@ -219,12 +232,11 @@ def finish_run(folder, process, log, count, conversions):
         raise RuntimeError(f"ngspice failed in {folder}, see ngspice.log")
 
     records = read_records(folder / "conversions.txt")
-    expected = conversions or count
-    measures = read_measures(log_text, [f"residue{index}" for index in range(expected)]
+    measures = read_measures(log_text, [f"residue{index}" for index in range(count)]
                              + ["supply", "drivers"])
-    if len(records) < expected:
-        raise RuntimeError(f"{len(records)} conversions recorded in {folder}, {expected} expected")
-    return records[:expected], measures
+    if len(records) != done:
+        raise RuntimeError(f"{len(records)} conversions recorded in {folder}, {done} expected")
+    return records, measures
 
 
 def read_records(path):

@@ -92,7 +92,7 @@ module combiner_tb;
     end
 
     $display("gain %f trim %0d: %0d edges, widths %f to %f LSB", GAIN, TRIM, edges, narrowest, widest);
-    $display("%0d passed, %0d failed", failures == 0 ? 1 : 0, failures == 0 ? 0 : 1);
+    $display("code widths %s", failures == 0 ? "within 1 +- 0.2 LSB" : "outside 1 +- 0.2 LSB");
     $finish;
   end
 

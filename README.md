@@ -1,0 +1,84 @@
+# asscyc10
+
+asscyc10 is a 10-bit, 20 kS/s cyclic ADC hard macro for the housekeeping channel of a power-management chip on IHP SG13G2. It converts a ±0.8 V differential input from a 1.2 V supply. One residue amplifier and two matched capacitor banks resolve the input in a sampling phase and five residue steps, and eight comparators decide each step.
+
+The residue amplifier uses the half-scale residue transfer characteristic with a residue gain of 4, r = 4 (v - k Vr/4) with k = -4 ... 4 and Vr = 0.8 V. Every input within ±0.8 V leaves a residue within ±0.4 V differential, half the input range, so the low-current folded-cascode OTA never works near its swing limits. The conversion control combines the six step codes with a 6-bit radix trim word, which is a pin, and a Python procedure computes that word from eight tester conversions.
+
+```
+                 +-------------------------- asscyc10_analog ---------------------------+
+ vinp, vinn ---->| bottom_switches A --+                                                |
+                 |                     +--> cap_bank A --+                              |
+ vrefp, vrefn -->| bottom_switches B --+                 +--> ota --+--> outp, outn --+--+
+                 |                     +--> cap_bank B --+     cmfb |                   |  |
+ vcm, iref ----->| bias (vcmi, vcmc, OTA bias)           ra_core    |                   |  |
+                 |                                                  v                   |  |
+                 | flash: ladder + 8 comparator <-- input (step 1), OTA output (later) <-+  |
+                 +------------------------------|------------------^--------------------+  |
+                                          cmp[7:0]    switch enables (kit buffers)          |
+                 +------------------------------v------------------|---------------------+  |
+ clk, rst_n ---->| asscyc10_ctrl: sequencer, code combiner with trim[5:0]                 |  |
+ start --------->|                                                 --> code, raw, done    |  |
+                 +------------------------------------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from a simulation of the schematic (no layout has been drawn yet), at the corner named. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, shared by the analog blocks and the logic |
+| vinp, vinn | input | ±0.8 V differential around vcm |
+| vrefp, vrefn | input | bench reference, 1.0 V and 0.2 V |
+| vcm | input | bench common mode, 0.6 V |
+| iref | input | bench bias current, 1 uA into the macro |
+| clk | input | 2 MHz |
+| rst_n | input | asynchronous reset, active low |
+| start | input | starts a conversion; held high, the macro converts at 20 kS/s |
+| trim[5:0] | input | radix trim, two's complement |
+| code[9:0] | output | offset binary, 512 at zero input |
+| raw[23:0] | output | step codes d1 ... d6 as k + 4, four bits each, d1 in raw[3:0] |
+| done | output | high for one cycle when code and raw are new |
+
+The output code is
+
+    code = 512 + 128 (d1 + d2 q + d3 q^2 + d4 q^3 + d5 q^4 + d6 q^5),   q = (1 + trim / 1024) / 4
+
+rounded half up and clipped to 0 ... 1023. The logic evaluates it in fixed point with 20 fractional bits, and python/trim.py repeats that arithmetic exactly.
+
+## Conversion timing
+
+A conversion takes 100 cycles of the 2 MHz clock. Every switch enable is a register output, and a switch that must open before another closes does so at least one cycle earlier.
+
+| Cycles | Phase | Action |
+|---|---|---|
+| 0 to 11 | sample | bank A top plates at vcmi, bottom plates on the input, Cf reset; bank B is released, cleared (cycles 1 to 3) and then holds the OTA at k = 0 |
+| 12 to 14 | decide | top plates and comparator gates open, then bottom plates open, then the comparators move to their taps |
+| 15 to 36 | step 1 | strobe; bank A amplifies with d1 from cycle 16, bank B samples the output |
+| 37 to 84 | steps 2 to 4 | three cycles of decide, then the other bank amplifies for 13 cycles |
+| 85 to 93 | step 5 | decide, then a short amplify whose error is divided by 1024 at the input |
+| 94 to 99 | final | sixth decision, code and step codes registered, done at cycle 99; bank B is cleared and holds the OTA |
+
+The CMFB capacitors are refreshed every four cycles, in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. An asynchronous reset returns every switch to its idle state.
+
+## Building and testing
+
+The project needs the `signoff` command, the project's sign-off tool, with xschem, ngspice, Icarus Verilog, Yosys and OpenSTA on the path and the IHP SG13G2 kit under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+
+    make        # every view: netlists, synthesized logic, co-simulation builds; then converts two inputs at typical
+    make test   # what CI runs: builds, unit tests, logic tests, then signoff run on every configuration
+
+| Path | Content |
+|---|---|
+| xschem/ | leaf cells: ota, cmfb, bias, cap_bank, bottom_switches, comparator, ladder |
+| spice/ | ra_core, flash and asscyc10_analog, hand-written |
+| rtl/ | asscyc10_ctrl, asscyc10_combiner and the co-simulation wrapper |
+| benches/ | sign-off decks and command benches; benches/blocks/ holds block benches that gate nothing |
+| python/ | trim procedure, residue fit, linearity fit, converter deck builder |
+| flow/ | synthesis and OpenSTA power scripts |
+| tests/ | unit tests, logic testbenches, test cases and planted faults |
+| doc/ | design review table and notes on design failures |
