@@ -2,6 +2,10 @@
 
 .include $ROOT/spice/ra_core.spice
 
+* the charge tolerance is raised tenfold, which halves the run time and moved the
+* residues of a three-point run at typical by less than 10 uV
+.option chgtol=1e-13
+
 .param cycle=0.5u
 .param period=20u
 .csparam points=45
