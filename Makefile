@@ -51,9 +51,9 @@ gates-check: build/sim/ctrl_gates_tb.vvp
 # the untrimmed case must miss the code-width bar, so it is expected to fail
 rtl-tests: build/sim/combiner_tb.vvp build/sim/combiner_untrimmed_tb.vvp gates-check
 	vvp -n build/sim/combiner_tb.vvp | tee build/sim/combiner.log
-	grep -q '^code widths within' build/sim/combiner.log
+	grep -q '^code widths *within' build/sim/combiner.log
 	vvp -n build/sim/combiner_untrimmed_tb.vvp | tee build/sim/combiner_untrimmed.log
-	grep -q '^code widths outside' build/sim/combiner_untrimmed.log
+	grep -q '^code widths *outside' build/sim/combiner_untrimmed.log
 
 unit: logic
 	python3 -m unittest discover -s tests -v

@@ -112,11 +112,8 @@ def build(inputs, trim, vvp, reset=None):
         f"rinp vinp_ideal vinp {SOURCE_OHMS}",
         f"rinn vinn_ideal vinn {SOURCE_OHMS}",
         "",
-        "* reset and start into the logic; its clock is digital, rising at 0.25 us and every",
-        "* 0.5 us after, because an analog clock source puts two breakpoints in every cycle",
-        f"aclock 0 d_clk clock",
-        f".model clock d_osc cntl_array=[-1 1] freq_array=[{1 / CLOCK_PERIOD:.6g} {1 / CLOCK_PERIOD:.6g}] "
-        "duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n",
+        "* clock, reset and start, into the logic",
+        f"vclk clk 0 pulse(0 1.2 0.25u 2n 2n 248n {CLOCK_PERIOD:.9g})",
         f"vrst rst_n 0 pwl({reset_points(reset)})",
         f"vstart start 0 pwl(0 0 {START_RISE:.9g} 0 {START_RISE + 2e-9:.9g} 1.2)",
         "vlow low 0 0",
@@ -124,7 +121,7 @@ def build(inputs, trim, vvp, reset=None):
     ]
 
     trim_nodes = ["high" if bit else "low" for bit in reversed(trim_bits)]
-    analog_in = [f"cmp{j}" for j in reversed(range(8))] + trim_nodes + ["start", "rst_n"]
+    analog_in = [f"cmp{j}" for j in reversed(range(8))] + trim_nodes + ["start", "rst_n", "clk"]
     digital_in = [f"d_in{index}" for index in range(len(analog_in))]
     lines += [
         "",
@@ -143,7 +140,7 @@ def build(inputs, trim, vvp, reset=None):
     lines += [
         "",
         "* control logic",
-        f"alogic [{' '.join(digital_in)} d_clk] [{' '.join(outputs + unused)}] control",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(outputs + unused)}] control",
         f'.model control d_cosim simulation="ivlng" sim_args=["{vvp}"]',
     ]
 

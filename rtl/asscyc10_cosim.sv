@@ -47,10 +47,12 @@ module asscyc10_cosim (
 `ifdef RECORD
   integer record;
   initial record = $fopen("conversions.txt", "w");
-  always @(posedge result[10]) begin
-    $fdisplay(record, "%0t %h %0d", $time, raw, result[9:0]);
-    $fflush(record);
-  end
+  // sampled half a cycle after the edge, when every register of a gate-level netlist has settled
+  always @(negedge in[0])
+    if (result[10]) begin
+      $fdisplay(record, "%0t %h %0d", $time, raw, result[9:0]);
+      $fflush(record);
+    end
 `endif
 
 `ifdef ACTIVITY
