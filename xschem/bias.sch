@@ -98,11 +98,12 @@ value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e
 C {lab_pin.sym} 1400 770 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1400 830 0 0 {name=l60 lab=vcmc}
 T {supply share cancels the resistor corner spread} 1440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RB w=0.5u l=1346u model=rppd body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RB w=0.5u l=696u model=rppd body=vss spiceprefix=X b=0 m=1
 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 1800 770 0 0 {name=l61 lab=vcmc}
 C {lab_pin.sym} 1800 830 0 0 {name=l62 lab=vcmi}
-C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=RC w=0.5u l=962u model=rppd body=vss spiceprefix=X b=0 m=1
+T {sets vcmc near 0.55 V, where the latch input pair keeps its gain} 1840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=RC w=0.5u l=835u model=rppd body=vss spiceprefix=X b=0 m=1
 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 2200 770 0 0 {name=l63 lab=vcmi}
 C {lab_pin.sym} 2200 830 0 0 {name=l64 lab=vss}
