@@ -74,9 +74,9 @@ def digital_names(prefix, bits):
     return [f"{prefix}_{name}" for name in bits]
 
 
-# KLU and a looser reltol cut the run time of 1,000 MOSFETs by three; the residue bench,
-# at the kit's tighter reltol, judges the amplifier's accuracy
-OPTIONS = ".option klu reltol=1e-3"
+# KLU halves the run time of 1,000 MOSFETs; reltol stays at 1e-4, because at 1e-3 the
+# comparator strobes stopped runs with "timestep too small"
+OPTIONS = ".option klu"
 
 # conversions a process: the chunks of one run go side by side, each from power-up
 CHUNK = 2
