@@ -74,9 +74,10 @@ def digital_names(prefix, bits):
     return [f"{prefix}_{name}" for name in bits]
 
 
-# KLU halves the run time of 1,000 MOSFETs; reltol stays at 1e-4, because at 1e-3 the
-# comparator strobes stopped runs with "timestep too small"
-OPTIONS = ".option klu"
+# KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three; at 1e-3 a strobe
+# stopped a run with "timestep too small" until every node got a 1 Tohm shunt, which a
+# floating comparator gate (50 fF) would need 50 ms to feel
+OPTIONS = ".option klu reltol=1e-3 rshunt=1e12"
 
 # conversions a process: the chunks of one run go side by side, each from power-up
 CHUNK = 2
