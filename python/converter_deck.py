@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,11 +80,14 @@ def digital_names(prefix, bits):
 # floating comparator gate (50 fF) would need 50 ms to feel
 OPTIONS = ".option klu reltol=1e-3 rshunt=1e12"
 
+# a run that still stops on a time step is run again once at the kit's reltol
+RETRY_OPTIONS = ".option klu rshunt=1e12"
+
 # conversions a process: the chunks of one run go side by side, each from power-up
 CHUNK = 2
 
 
-def build(inputs, trim, vvp, reset=None):
+def build(inputs, trim, vvp, reset=None, options=OPTIONS):
     """Return the bench circuit (without models and cells) for the inputs; reset, if
     given, is a (cycle, conversion) pair: rst_n falls at that cycle of conversion 0 and
     rises just before that conversion starts."""
@@ -93,7 +97,7 @@ def build(inputs, trim, vvp, reset=None):
     trim_bits = [(trim >> bit) & 1 for bit in range(6)]
 
     lines = [
-        OPTIONS,
+        options,
         f".include {ROOT}/spice/ra_core.spice",
         f".include {ROOT}/spice/flash.spice",
         f".include {ROOT}/spice/asscyc10_analog.spice",
@@ -190,11 +194,20 @@ def run_chunks(folder, inputs, trim, vvp, header, netlist):
     """Simulate the inputs CHUNK at a time in parallel processes, each from power-up,
     and return the logic's records and the deck's measures in input order."""
     chunks = [inputs[start:start + CHUNK] for start in range(0, len(inputs), CHUNK)]
-    jobs = [start_run(folder / f"chunk{index}", chunk, trim, vvp, header, netlist)
-            for index, chunk in enumerate(chunks)]
+    running = [start_run(folder / f"chunk{index}", chunk, trim, vvp, header, netlist)
+               for index, chunk in enumerate(chunks)]
+    results = [None] * len(running)
+    while None in results:
+        time.sleep(1)
+        for index, started in enumerate(running):
+            if results[index] is None and started[1].poll() is not None:
+                outcome = finish_run(*started)
+                if isinstance(outcome[0], tuple):
+                    running[index] = outcome
+                else:
+                    results[index] = outcome
     records, measures = [], []
-    for job in jobs:
-        chunk_records, chunk_measures = finish_run(*job)
+    for chunk_records, chunk_measures in results:
         records += chunk_records
         measures += [chunk_measures[f"residue{index}"] for index in range(len(chunk_records))]
     return records, measures
@@ -202,32 +215,40 @@ def run_chunks(folder, inputs, trim, vvp, header, netlist):
 
 def run(folder, inputs, trim, vvp, header, netlist, reset=None):
     """Simulate, and return (records, measures): the logic's conversions and the deck's measures."""
-    return finish_run(*start_run(folder, inputs, trim, vvp, header, netlist, reset))
+    outcome = start_run(folder, inputs, trim, vvp, header, netlist, reset)
+    while isinstance(outcome[0], tuple):
+        outcome = finish_run(*outcome)
+    return outcome
 
 
-def start_run(folder, inputs, trim, vvp, header, netlist, reset=None):
+def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, options=OPTIONS):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    for stale in ("conversions.txt",):
-        (folder / stale).unlink(missing_ok=True)
+    (folder / "conversions.txt").unlink(missing_ok=True)
     shutil.copy(vvp, folder / "logic.vvp")
     deck = folder / "converter.sp"
     deck.write_text("asscyc10 converter\n"
                     + Path(header).read_text()
                     + Path(netlist).read_text()
-                    + build(inputs, trim, "logic.vvp", reset)
+                    + build(inputs, trim, "logic.vvp", reset, options)
                     + ".end\n")
     log = open(folder / "ngspice.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
     done = len(inputs) - (1 if reset else 0)
-    return folder, process, log, len(inputs), done
+    job = (folder, inputs, trim, vvp, header, netlist, reset)
+    return job, process, log, done, options
 
 
-def finish_run(folder, process, log, count, done):
+def finish_run(job, process, log, done, options):
     returncode = process.wait()
     log.close()
+    folder, inputs = job[0], job[1]
     log_text = (folder / "ngspice.log").read_text(errors="replace")
+    if "Timestep too small" in log_text and options != RETRY_OPTIONS:
+        (folder / "ngspice.log").rename(folder / "ngspice.first.log")
+        return start_run(*job, options=RETRY_OPTIONS)
+    count = len(inputs)
     if returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small",
                                            log_text):
         raise RuntimeError(f"ngspice failed in {folder}, see ngspice.log")

@@ -27,6 +27,17 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 
 RESULTS_TABLE
 
+## Budgets not yet met
+
+These shortfalls against the plan's block budgets are not rows of the specification, and each is recorded in doc/failures.
+
+| Budget | Plan | Found | Run |
+|---|---|---|---|
+| OTA DC gain at ±0.45 V output | 64 dB | 63.2 dB typical, 65.0 slow_cold, 58.3 slow_hot, 56.2 fast_hot | loop bench, schematic, `signoff sim` at each corner |
+| OTA output common mode | within 2 mV of vcm | 1.5 to 3.0 mV average | block bench cmfb_settle, schematic, four corners |
+| Control logic current | 5 uA | 15.3 uA (140 flip-flops, no clock gating) | OpenSTA on the synthesized netlist, typical Liberty, two conversions |
+| Trim word with 0.3 LSB rms input noise | within one step | two or more steps off for about 13 % of noise seeds | the behavioural converter of tests/test_trim.py over seeds 0 to 99, a sweep outside the committed tests |
+
 ## Ports
 
 | Port | Direction | Description |

@@ -7,3 +7,5 @@ Cause: about 1,000 PSP transistors are evaluated at every Newton iteration (9 to
 Fix: the converter deck sets `xtrtol=7` in its .spiceinit, solves with KLU and relaxes reltol to 1e-3, which cut the iterations of the same 30 us to 6,444. At 1e-3, two runs then stopped with "timestep too small" a few nanoseconds after a comparator strobe (48.25 us in a typical tester chunk, with 1 ns and with 100 ns bridge delays alike). A shunt of 1 Tohm on every node (`rshunt=1e12`) let that chunk run through, as did reltol 5e-4 or a looser vntol. The shunt was kept: it only gives the floating top plates and comparator gates a DC path, with time constants of 50 ms and more. The residue bench keeps reltol at 1e-4 and judges the amplifier's accuracy. The conversions run two to a process, side by side, each process from power-up. The CPU time of a converter run is still about an hour, so the bench's time-out is 90 minutes.
 
 A digital clock (d_osc) in place of the analog clock source cut the time points of a 32 us run by half and its iterations by a fifth. The logic then logged "time reversal ... in Icarus Shim VPI" wherever ngspice rejected a time step after a clock event, and one conversion came out with a step code four units wrong. The deck went back to the analog clock source, with which no time reversal was seen.
+
+The shunt did not cure every case: at fast_hot a tester chunk stopped at 4.41 us, in idle before its first conversion, while the same deck run by hand went through. A chunk that stops with "timestep too small" is therefore run once more at the kit's reltol of 1e-4, and its first log is kept beside the second.
