@@ -13,13 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 0.5e-6
 CYCLES = 100
 CONVERSION = CYCLES * CLOCK_PERIOD
-# every source ramps up from zero, the logic leaves reset and refreshes the cmfb, and start
-# rises once the bias has settled
-RAMP = 2e-6
+# the run starts from an operating point with reset asserted; the logic then leaves reset
+# and refreshes the cmfb for three periods before start rises
 TIME_STEP = 200e-9
-RESET_RELEASE = 3.1e-6
-START_RISE = 12.0e-6
-FIRST_EDGE = 12.25e-6
+RESET_RELEASE = 1.1e-6
+START_RISE = 8.0e-6
+FIRST_EDGE = 8.25e-6
 SOURCE_OHMS = 1000.0
 REFERENCE_OHMS = 100.0
 VCM = 0.6
@@ -47,8 +46,8 @@ def conversion_start(index):
 def input_sources(inputs):
     """PWL of each input side: conversion n's value is applied after the
     previous conversion's bottom plates have opened."""
-    points_p = [(0.0, 0.0), (RAMP, VCM + inputs[0] / 2)]
-    points_n = [(0.0, 0.0), (RAMP, VCM - inputs[0] / 2)]
+    points_p = [(0.0, VCM + inputs[0] / 2)]
+    points_n = [(0.0, VCM - inputs[0] / 2)]
     for index in range(1, len(inputs)):
         moved = conversion_start(index - 1) + INPUT_MOVE_CYCLE * CLOCK_PERIOD
         before, after = inputs[index - 1], inputs[index]
@@ -75,9 +74,9 @@ def digital_names(prefix, bits):
     return [f"{prefix}_{name}" for name in bits]
 
 
-# KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three; at 1e-3 a strobe
-# stopped a run with "timestep too small" until every node got a 1 Tohm shunt, which a
-# floating comparator gate (50 fF) would need 50 ms to feel
+# KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three. A 1 Tohm shunt on
+# every node, which a floating comparator gate (50 fF) would need 50 ms to feel, lets the
+# operating point converge and kept a strobe from stopping a run with "timestep too small"
 OPTIONS = ".option klu reltol=1e-3 rshunt=1e12"
 
 # a run that still stops on a time step is run again once at the kit's reltol
@@ -102,13 +101,13 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS):
         f".include {ROOT}/spice/flash.spice",
         f".include {ROOT}/spice/asscyc10_analog.spice",
         "",
-        f"vdd vdd 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
-        f"vdd_logic vddl 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
-        f"vdd_reference vddr 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
-        f"iref vddr iref pwl(0 0 {RAMP:.9g} 1u)",
-        f"vrefp_source vrefp_ideal 0 pwl(0 0 {RAMP:.9g} 1.0)",
-        f"vrefn_source vrefn_ideal 0 pwl(0 0 {RAMP:.9g} 0.2)",
-        f"vcm_source vcm_ideal 0 pwl(0 0 {RAMP:.9g} {VCM})",
+        "vdd vdd 0 {vdd}",
+        "vdd_logic vddl 0 {vdd}",
+        "vdd_reference vddr 0 {vdd}",
+        "iref vddr iref 1u",
+        "vrefp_source vrefp_ideal 0 1.0",
+        "vrefn_source vrefn_ideal 0 0.2",
+        f"vcm_source vcm_ideal 0 {VCM}",
         f"rrefp vrefp_ideal vrefp {REFERENCE_OHMS}",
         f"rrefn vrefn_ideal vrefn {REFERENCE_OHMS}",
         f"rcm vcm_ideal vcm {REFERENCE_OHMS}",
@@ -167,7 +166,7 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS):
         ".control",
         "set num_threads=1",
         "save xadc.outp xadc.outn vdd#branch vdd_logic#branch",
-        f"tran {TIME_STEP:.9g} {stop:.9g} uic",
+        f"tran {TIME_STEP:.9g} {stop:.9g}",
         "let residue = v(xadc.outp) - v(xadc.outn)",
     ]
     for index in range(conversions):
