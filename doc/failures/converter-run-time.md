@@ -9,3 +9,5 @@ Fix: the converter deck sets `xtrtol=7` in its .spiceinit, solves with KLU and r
 A digital clock (d_osc) in place of the analog clock source cut the time points of a 32 us run by half and its iterations by a fifth. The logic then logged "time reversal ... in Icarus Shim VPI" wherever ngspice rejected a time step after a clock event, and one conversion came out with a step code four units wrong. The deck went back to the analog clock source, with which no time reversal was seen.
 
 The shunt did not cure every case: at fast_hot a tester chunk stopped at 4.41 us, in idle before its first conversion, while the same deck run by hand went through. A chunk that stops with "timestep too small" is therefore run once more at the kit's reltol of 1e-4, and its first log is kept beside the second.
+
+Starting from an operating point did not remove the stops: in the first sign-off run after that change, six of 28 tester chunks stopped with "timestep too small ... cause unrecorded" a few nanoseconds after the clock edge that closes the DAC switches (cycle 16 or 41), at reltol 1e-3. Each was run again at reltol 1e-4. The cause, some breakpoint or event that the co-simulated logic and its bridges place within 1e-19 s of another, was not found.
