@@ -79,8 +79,8 @@ def digital_names(prefix, bits):
 # operating point converge and kept a strobe from stopping a run with "timestep too small"
 OPTIONS = ".option klu reltol=1e-3 rshunt=1e12"
 
-# a run that still stops on a time step is run again once at the kit's reltol
-RETRY_OPTIONS = ".option klu rshunt=1e12"
+# a run that still stops on a time step is run again with these, in turn
+RETRY_OPTIONS = [".option klu reltol=5e-4 rshunt=1e12", ".option klu rshunt=1e12"]
 
 # conversions a process: the chunks of one run go side by side, each from power-up
 CHUNK = 2
@@ -244,9 +244,11 @@ def finish_run(job, process, log, done, options):
     log.close()
     folder, inputs = job[0], job[1]
     log_text = (folder / "ngspice.log").read_text(errors="replace")
-    if "Timestep too small" in log_text and options != RETRY_OPTIONS:
-        (folder / "ngspice.log").rename(folder / "ngspice.first.log")
-        return start_run(*job, options=RETRY_OPTIONS)
+    ladder = [OPTIONS] + RETRY_OPTIONS
+    attempt = ladder.index(options)
+    if "Timestep too small" in log_text and attempt + 1 < len(ladder):
+        (folder / "ngspice.log").rename(folder / f"ngspice.attempt{attempt + 1}.log")
+        return start_run(*job, options=ladder[attempt + 1])
     count = len(inputs)
     if returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small",
                                            log_text):

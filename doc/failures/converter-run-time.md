@@ -11,3 +11,5 @@ A digital clock (d_osc) in place of the analog clock source cut the time points 
 The shunt did not cure every case: at fast_hot a tester chunk stopped at 4.41 us, in idle before its first conversion, while the same deck run by hand went through. A chunk that stops with "timestep too small" is therefore run once more at the kit's reltol of 1e-4, and its first log is kept beside the second.
 
 Starting from an operating point did not remove the stops: in the first sign-off run after that change, six of 28 tester chunks stopped with "timestep too small ... cause unrecorded" a few nanoseconds after the clock edge that closes the DAC switches (cycle 16 or 41), at reltol 1e-3. Each was run again at reltol 1e-4. The cause, some breakpoint or event that the co-simulated logic and its bridges place within 1e-19 s of another, was not found.
+
+A rerun at reltol 1e-4 did not always help either: in two mismatch samples and in one typical DC chunk its operating point failed (gmin stepping failed, the initial time point stopped). The same decks at reltol 5e-4 converged and ran past the points where 1e-3 had stopped. A chunk that stops is therefore run again at 5e-4, and then at 1e-4, and every earlier log is kept as ngspice.attemptN.log.
