@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A reset during step 2 leaves bank B holding a residue that asks the OTA for 1.6 V. The summing nodes stay about 76 mV off, and nothing clears them before step 1 of the next conversion.
      - medium
      - Bank B is cleared early in every sample phase (top plates at vcmi, Cf reset, units at k = 0) and only then holds the OTA.
-     - Built into the sequencer. A converter run with a reset during step 2 is not built yet and is listed as pending.
+     - Built into the sequencer. The recovery bench converts with a reset during step 2 and holds the next conversion to the one after it within 1 LSB (row reset_recovery, at typical).
    * - C2
      - With no refresh schedule for the CMFB, a long idle at 105 C lets leakage drift the output common mode towards a rail.
      - medium
