@@ -25,7 +25,23 @@ The residue amplifier uses the half-scale residue transfer characteristic with a
 
 Every figure below comes from a simulation of the schematic (no layout has been drawn yet), at the corner named. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | INL_TYP | converter bench, schematic, typical, in the sign-off run |
+| inl_corners | ±2 LSB | INL_CORNERS | converter bench, schematic, every corner, in the sign-off run |
+| inl_typical_mismatch | ±1 LSB | INL_MM | converter bench, schematic, three mismatch samples at typical |
+| first-step residue, 16 conversions | within ±0.4 V plus offsets | RES_MAX | converter bench, schematic, typical |
+| residue_error at ±0.4 V | 0.8 mV | 0.004 mV typical, 0.013 mV slow_hot, 0.020 and 0.023 mV in two mismatch samples | residue bench, schematic, `signoff sim` before the bias change of doc/failures/comparator-gate-common-mode.md |
+| phase_margin, differential | 60 deg | 86.9 typical, 87.8 slow_cold, 87.5 slow_hot, 86.7 fast_hot | loop bench, schematic, `signoff sim` |
+| phase_margin_cm | 60 deg | 79.0 typical, 78.1 slow_cold, 79.4 slow_hot, 80.7 fast_hot | loop bench, schematic, `signoff sim` |
+| startup | 20 us | 6.45 us typical, slow_cold and fast_hot, 8.45 us slow_hot | startup bench, schematic, `signoff sim` |
+| noise, input-referred estimate | 400 uV rms | 116 typical, 102 slow_cold, 127 slow_hot, 138 fast_hot | noise bench (.noise and kT/C), schematic, `signoff sim` |
+| supply_current | 50 uA | SUPPLY | supply bench: transistor run plus OpenSTA on the synthesized logic, typical |
+| comparator_threshold (project row) | 15 mV | CMP_CORNERS | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V |
+| reset_recovery (project row) | 1 LSB | RECOVERY | recovery bench, schematic, typical |
+| model rows, logic bench and flow | | not built | |
+
+The residue, loop, startup and noise figures come from `signoff sim` runs made before the latch-gate common mode vcmc was lowered to 0.55 V, which moved vcmi from 0.297 to 0.292 V at typical. The sign-off run repeats every row at every corner; its report is build/signoff/asscyc10/report.json.
 
 ## Budgets not yet met
 
