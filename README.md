@@ -27,17 +27,18 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | INL_TYP | converter bench, schematic, typical, in the sign-off run |
-| inl_corners | ±2 LSB | INL_CORNERS | converter bench, schematic, every corner, in the sign-off run |
-| inl_typical_mismatch | ±1 LSB | INL_MM | converter bench, schematic, three mismatch samples at typical |
-| first-step residue, 16 conversions | within ±0.4 V plus offsets | RES_MAX | converter bench, schematic, typical |
+| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.00 LSB: all eight codes equal the ideal ones (trim word +7); the inputs sit on code centres, so this shows every code within ±0.5 LSB | converter bench, schematic, typical, in the sign-off run |
+| inl_corners | ±2 LSB | INL_CORNERS | converter bench, schematic, every corner, in the sign-off run; slow_hot was still running when this table was written |
+| inl_typical_mismatch | ±1 LSB | not met: in samples 1 and 2 a comparator offset of over 30 mV put the first step code on the wrong side of a tester input, and the trim procedure refused the conversions | converter bench, schematic, three mismatch samples at typical |
+| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.348 V at typical, 0.348 V at slow_cold, 0.346 V at fast_hot | converter bench, schematic, typical |
 | residue_error at ±0.4 V | 0.8 mV | 0.004 mV typical, 0.013 mV slow_hot, 0.020 and 0.023 mV in two mismatch samples | residue bench, schematic, `signoff sim` before the bias change of doc/failures/comparator-gate-common-mode.md |
 | phase_margin, differential | 60 deg | 86.9 typical, 87.8 slow_cold, 87.5 slow_hot, 86.7 fast_hot | loop bench, schematic, `signoff sim` |
 | phase_margin_cm | 60 deg | 79.0 typical, 78.1 slow_cold, 79.4 slow_hot, 80.7 fast_hot | loop bench, schematic, `signoff sim` |
 | startup | 20 us | 6.45 us typical, slow_cold and fast_hot, 8.45 us slow_hot | startup bench, schematic, `signoff sim` |
 | noise, input-referred estimate | 400 uV rms | 116 typical, 102 slow_cold, 127 slow_hot, 138 fast_hot | noise bench (.noise and kT/C), schematic, `signoff sim` |
-| supply_current | 50 uA | SUPPLY | supply bench: transistor run plus OpenSTA on the synthesized logic, typical |
-| comparator_threshold (project row) | 15 mV | CMP_CORNERS | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V |
+| supply_current | 50 uA | 28.8 uA: 14.4 uA analog and drivers from the transient, 14.4 uA logic as a Liberty estimate (the stretch goal of 25 uA is missed) | supply bench: transistor run plus OpenSTA on the synthesized logic, typical |
+| comparator_threshold (project row) | 15 mV | 5.25 mV at slow_cold; at fast_hot the search found all eight within 0.75 mV, but a later transient stopped on a time step, which voids the run | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V |
+| comparator_threshold_mismatch (project row) | 15 mV | 1.75 mV nominal at typical; not met in samples 1 and 2, where thresholds lie more than 32 mV from ideal | comparator bench, schematic, typical mismatch |
 | reset_recovery (project row) | 1 LSB | RECOVERY | recovery bench, schematic, typical |
 | model rows, logic bench and flow | | not built | |
 
