@@ -27,10 +27,10 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.00 LSB: all eight codes equal the ideal ones (trim word +7); the inputs sit on code centres, so this shows every code within ±0.5 LSB | converter bench, schematic, typical, in the sign-off run |
-| inl_corners | ±2 LSB | INL_CORNERS | converter bench, schematic, every corner, in the sign-off run; slow_hot was still running when this table was written |
+| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.00 LSB: all eight codes equal the ideal ones (trim word +7); the inputs sit on code centres, so this shows every code within ±0.5 LSB | converter bench, schematic, typical, in the sign-off run; 3,275 s of CPU time |
+| inl_corners | ±2 LSB | 0.00 LSB at every corner: typical (trim +7), slow_cold (+4), slow_hot (+11), fast_hot (+12) | converter bench, schematic, every corner, in the sign-off run |
 | inl_typical_mismatch | ±1 LSB | not met: in samples 1 and 2 a comparator offset of over 30 mV put the first step code on the wrong side of a tester input, and the trim procedure refused the conversions | converter bench, schematic, three mismatch samples at typical |
-| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.348 V at typical, 0.348 V at slow_cold, 0.346 V at fast_hot | converter bench, schematic, typical |
+| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.348 V at typical and slow_cold, 0.346 V at slow_hot and fast_hot | converter bench, schematic, typical |
 | residue_error at ±0.4 V | 0.8 mV | 0.004 mV typical, 0.013 mV slow_hot, 0.020 and 0.023 mV in two mismatch samples | residue bench, schematic, `signoff sim` before the bias change of doc/failures/comparator-gate-common-mode.md |
 | phase_margin, differential | 60 deg | 86.9 typical, 87.8 slow_cold, 87.5 slow_hot, 86.7 fast_hot | loop bench, schematic, `signoff sim` |
 | phase_margin_cm | 60 deg | 79.0 typical, 78.1 slow_cold, 79.4 slow_hot, 80.7 fast_hot | loop bench, schematic, `signoff sim` |
@@ -39,7 +39,7 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 | supply_current | 50 uA | 28.8 uA: 14.4 uA analog and drivers from the transient, 14.4 uA logic as a Liberty estimate (the stretch goal of 25 uA is missed) | supply bench: transistor run plus OpenSTA on the synthesized logic, typical |
 | comparator_threshold (project row) | 15 mV | 5.25 mV at slow_cold; at fast_hot the search found all eight within 0.75 mV, but a later transient stopped on a time step, which voids the run | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V |
 | comparator_threshold_mismatch (project row) | 15 mV | 1.75 mV nominal at typical; not met in samples 1 and 2, where thresholds lie more than 32 mV from ideal | comparator bench, schematic, typical mismatch |
-| reset_recovery (project row) | 1 LSB | RECOVERY | recovery bench, schematic, typical |
+| reset_recovery (project row) | 1 LSB | 0 LSB: code 712 after a reset in step 2 and 712 in the next conversion of 0.3125 V | recovery bench, schematic, typical, `signoff sim` |
 | model rows, logic bench and flow | | not built | |
 
 The residue, loop, startup and noise figures come from `signoff sim` runs made before the latch-gate common mode vcmc was lowered to 0.55 V, which moved vcmi from 0.297 to 0.292 V at typical. The sign-off run repeats every row at every corner; its report is build/signoff/asscyc10/report.json.
