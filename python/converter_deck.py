@@ -190,7 +190,7 @@ def spiceinit(folder):
 
 
 def run_chunks(folder, inputs, trim, vvp, header, netlist):
-    """Simulate the inputs CHUNK at a time in parallel processes, each from power-up,
+    """Simulate the inputs CHUNK at a time in parallel processes, each from its own operating point,
     and return the logic's records and the deck's measures in input order."""
     chunks = [inputs[start:start + CHUNK] for start in range(0, len(inputs), CHUNK)]
     running = [start_run(folder / f"chunk{index}", chunk, trim, vvp, header, netlist)
