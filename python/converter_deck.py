@@ -82,7 +82,7 @@ OPTIONS = ".option klu reltol=1e-3 rshunt=1e12"
 # a run that still stops on a time step is run again with these, in turn
 RETRY_OPTIONS = [".option klu reltol=5e-4 rshunt=1e12", ".option klu rshunt=1e12"]
 
-# conversions a process: the chunks of one run go side by side, each from power-up
+# conversions a process: the chunks of one run go side by side, each from its own start
 CHUNK = 2
 
 

@@ -4,7 +4,7 @@ The first converter runs advanced about 6 us of simulated time a minute, so a ru
 
 Cause: about 1,000 PSP transistors are evaluated at every Newton iteration (9 to 13 ms an iteration), and ngspice cuts the truncation-error tolerance trtol from 7 to 1 once the circuit holds XSPICE devices, which the co-simulated logic and its bridges are. A 30 us profile at reltol 1e-4 took 10,398 iterations.
 
-Fix: the converter deck sets `xtrtol=7` in its .spiceinit, solves with KLU and relaxes reltol to 1e-3, which cut the iterations of the same 30 us to 6,444. At 1e-3, two runs then stopped with "timestep too small" a few nanoseconds after a comparator strobe (48.25 us in a typical tester chunk, with 1 ns and with 100 ns bridge delays alike). A shunt of 1 Tohm on every node (`rshunt=1e12`) let that chunk run through, as did reltol 5e-4 or a looser vntol. The shunt was kept: it only gives the floating top plates and comparator gates a DC path, with time constants of 50 ms and more. The residue bench keeps reltol at 1e-4 and judges the amplifier's accuracy. The conversions run two to a process, side by side, each process from power-up. The CPU time of a converter run is still about an hour, so the bench's time-out is 90 minutes.
+Fix: the converter deck sets `xtrtol=7` in its .spiceinit, solves with KLU and relaxes reltol to 1e-3, which cut the iterations of the same 30 us to 6,444. At 1e-3, two runs then stopped with "timestep too small" a few nanoseconds after a comparator strobe (48.25 us in a typical tester chunk, with 1 ns and with 100 ns bridge delays alike). A shunt of 1 Tohm on every node (`rshunt=1e12`) let that chunk run through, as did reltol 5e-4 or a looser vntol. The shunt was kept: it only gives the floating top plates and comparator gates a DC path, with time constants of 50 ms and more. The residue bench keeps reltol at 1e-4 and judges the amplifier's accuracy. The conversions run two to a process, side by side, each process from its own start. The CPU time of a converter run is still about an hour, so the bench's time-out is 90 minutes.
 
 A digital clock (d_osc) in place of the analog clock source cut the time points of a 32 us run by half and its iterations by a fifth. The logic then logged "time reversal ... in Icarus Shim VPI" wherever ngspice rejected a time step after a clock event, and one conversion came out with a step code four units wrong. The deck went back to the analog clock source, with which no time reversal was seen.
 
