@@ -31,7 +31,7 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 | inl_corners | ±2 LSB | 0.00 LSB at every corner: typical (trim +7), slow_cold (+4), slow_hot (+11), fast_hot (+12) | converter bench, schematic, every corner, in the sign-off run |
 | inl_typical_mismatch | ±1 LSB | not met: in samples 1 and 2 a comparator offset of over 30 mV put the first step code on the wrong side of a tester input, and the trim procedure refused the conversions | converter bench, schematic, three mismatch samples at typical |
 | first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.348 V at typical and slow_cold, 0.346 V at slow_hot and fast_hot | converter bench, schematic, typical |
-| residue_error at ±0.4 V | 0.8 mV | 0.0036 mV typical, 0.0077 mV slow_cold, 0.0155 mV slow_hot (fitted stage gain 3.975, 3.981, 3.953); fast_hot and the eight mismatch samples were still running when this table was written | residue bench, schematic, in the sign-off run |
+| residue_error at ±0.4 V | 0.8 mV | 0.0036 mV typical, 0.0077 mV slow_cold, 0.0155 mV slow_hot, 0.102 mV fast_hot (fitted stage gain 3.975, 3.981, 3.953, 3.954); 0.013 to 0.029 mV in mismatch samples 1 to 4, with the largest residue 0.410 V; samples 5 to 8 were still running when this table was written | residue bench, schematic, in the sign-off run |
 | phase_margin, differential | 60 deg | 86.9 typical, 87.8 slow_cold, 87.5 slow_hot, 86.7 fast_hot | loop bench, schematic, `signoff sim` |
 | phase_margin_cm | 60 deg | 79.0 typical, 78.1 slow_cold, 79.4 slow_hot, 80.7 fast_hot | loop bench, schematic, `signoff sim` |
 | startup | 20 us | 6.45 us typical, slow_cold and fast_hot, 8.45 us slow_hot | startup bench, schematic, `signoff sim` |
