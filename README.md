@@ -32,17 +32,17 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 | inl_typical_mismatch | ±1 LSB | not met: in samples 1 and 2 a comparator offset of over 30 mV put the first step code on the wrong side of a tester input, and the trim procedure refused the conversions | converter bench, schematic, three mismatch samples at typical |
 | first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.348 V at typical and slow_cold, 0.346 V at slow_hot and fast_hot | converter bench, schematic, typical |
 | residue_error at ±0.4 V | 0.8 mV | 0.0036 mV typical, 0.0077 mV slow_cold, 0.0155 mV slow_hot, 0.102 mV fast_hot (fitted stage gain 3.975, 3.981, 3.953, 3.954); 0.013 to 0.029 mV in mismatch samples 1 to 4, with the largest residue 0.410 V; samples 5 to 8 were still running when this table was written | residue bench, schematic, in the sign-off run |
-| phase_margin, differential | 60 deg | 86.9 typical, 87.8 slow_cold, 87.5 slow_hot, 86.7 fast_hot | loop bench, schematic, `signoff sim` |
-| phase_margin_cm | 60 deg | 79.0 typical, 78.1 slow_cold, 79.4 slow_hot, 80.7 fast_hot | loop bench, schematic, `signoff sim` |
-| startup | 20 us | 6.45 us typical, slow_cold and fast_hot, 8.45 us slow_hot | startup bench, schematic, `signoff sim` |
-| noise, input-referred estimate | 400 uV rms | 116 typical, 102 slow_cold, 127 slow_hot, 138 fast_hot | noise bench (.noise and kT/C), schematic, `signoff sim` |
+| phase_margin, differential | 60 deg | 87.1 typical, 89.3 slow_cold, 87.8 slow_hot, 86.8 fast_hot | loop bench, schematic, in the sign-off run |
+| phase_margin_cm | 60 deg | 79.3 typical, 78.9 slow_cold, 79.8 slow_hot, 80.9 fast_hot | loop bench, schematic, in the sign-off run |
+| startup | 20 us | 6.45 us typical, slow_cold and slow_hot, 4.45 us fast_hot | startup bench, schematic, in the sign-off run |
+| noise, input-referred estimate | 400 uV rms | 116 typical, 102 slow_cold, 127 slow_hot, 138 fast_hot | noise bench (.noise and kT/C), schematic, in the sign-off run |
 | supply_current | 50 uA | 28.8 uA: 14.4 uA analog and drivers from the transient, 14.4 uA logic as a Liberty estimate (the stretch goal of 25 uA is missed) | supply bench: transistor run plus OpenSTA on the synthesized logic, typical |
 | comparator_threshold (project row) | 15 mV | 5.25 mV at slow_cold; at fast_hot the search found all eight within 0.75 mV, but a later transient stopped on a time step, which voids the run | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V |
 | comparator_threshold_mismatch (project row) | 15 mV | 1.75 mV nominal at typical; not met in samples 1 and 2, where thresholds lie more than 32 mV from ideal | comparator bench, schematic, typical mismatch |
 | reset_recovery (project row) | 1 LSB | 0 LSB: code 712 after a reset in step 2 and 712 in the next conversion of 0.3125 V | recovery bench, schematic, typical, `signoff sim` |
 | model rows, logic bench and flow | | not built | |
 
-The loop, startup and noise figures come from `signoff sim` runs made before the latch-gate common mode vcmc was lowered to 0.55 V, which moved vcmi from 0.297 to 0.292 V at typical. The sign-off run repeats every row at every corner; its report is build/signoff/asscyc10/report.json.
+The sign-off run is the clean-clone `.ci/run`; its report is build/signoff/asscyc10/report.json.
 
 ## Budgets not yet met
 
