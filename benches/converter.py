@@ -34,12 +34,7 @@ def cpu_seconds(started):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vvp = ROOT / "build/cosim/asscyc10_rtl.vvp"
-    if not vvp.exists():
-        raise RuntimeError(f"{vvp} is missing: run make first")
+    folder, header, netlist, vvp = converter_deck.bench_setup("asscyc10_rtl.vvp")
     dc_inputs = read_inputs(ROOT / "tests/cases/converter/dc_inputs.txt")
     started = time.process_time()
 
@@ -75,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, trim.TrimError, ValueError, KeyError) as error:
-        print(f"converter: {error}", file=sys.stderr)
-        sys.exit(1)
+    converter_deck.bench_main("converter", main, [trim.TrimError])

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Reset during step 2, then two conversions of one input: the first after the reset
-must agree with the second."""
+"""Recovery bench: the first conversion after a reset during step 2, and the first after a
+long reset that left the CMFB capacitors drifted to either rail, each against a conversion
+of the same input from the usual start."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,28 +12,40 @@ sys.path.insert(0, str(ROOT / "python"))
 import converter_deck
 
 # bank B holds a first-step residue of +0.35 V when the reset falls in step 2
-INPUTS = [0.0875, 0.3125, 0.3125]
+INPUT = 0.3125
+RESET_INPUTS = [0.0875, INPUT]
 RESET_CYCLE = 45
+
+# CMFB control node held low drives both OTA outputs to vdd, held high drives them to vss
+DRIFTS = {"high": 0.0, "low": 1.08}
 
 
 def main():
-    vvp = ROOT / "build/cosim/asscyc10_rtl.vvp"
-    if not vvp.exists():
-        raise RuntimeError(f"{vvp} is missing: run make first")
-    records, measures = converter_deck.run(Path(os.environ["SIGNOFF_DIR"]) / "recovery", INPUTS, 0, vvp,
-                                           os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                           reset=(RESET_CYCLE, 1))
-    (_, raw_after, code_after), (_, raw_next, code_next) = records
+    folder, header, netlist, vvp = converter_deck.bench_setup("asscyc10_rtl.vvp")
+    common = dict(trim=0, vvp=vvp, header=header, netlist=netlist)
+    jobs = [dict(folder=folder / "reference", inputs=[INPUT], **common),
+            dict(folder=folder / "reset", inputs=RESET_INPUTS, reset=(RESET_CYCLE, 1), **common)]
+    jobs += [dict(folder=folder / f"drift_{side}", inputs=[INPUT], drift=level, **common)
+             for side, level in DRIFTS.items()]
+    (reference, reference_measures), (after_reset, reset_measures), *drifted = \
+        converter_deck.run_side_by_side(jobs)
+
+    code_reference = reference[0][2]
+    code_after = after_reset[0][2]
+    print(f"code_reference = {code_reference}")
+    print(f"residue_reference_v = {reference_measures['residue0']:.4f}")
     print(f"code_after_reset = {code_after}")
-    print(f"code_next = {code_next}")
-    print(f"residue_after_reset_v = {measures['residue1']:.4f}")
-    print(f"residue_next_v = {measures['residue2']:.4f}")
-    print(f"recovery_lsb = {abs(code_after - code_next)}")
+    print(f"residue_after_reset_v = {reset_measures['residue1']:.4f}")
+    print(f"recovery_lsb = {abs(code_after - code_reference)}")
+
+    worst = 0
+    for side, (records, measures) in zip(DRIFTS, drifted):
+        code = records[0][2]
+        print(f"code_drift_{side} = {code}")
+        print(f"residue_drift_{side}_v = {measures['residue0']:.4f}")
+        worst = max(worst, abs(code - code_reference))
+    print(f"drift_lsb = {worst}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, KeyError, ValueError) as error:
-        print(f"recovery: {error}", file=sys.stderr)
-        sys.exit(1)
+    converter_deck.bench_main("recovery", main)

@@ -17,13 +17,8 @@ INPUTS = [0.05, -0.45]
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vvp = ROOT / "build/cosim/asscyc10_gates.vvp"
-    if not vvp.exists():
-        raise RuntimeError(f"{vvp} is missing: run make first")
-
-    _, measures = converter_deck.run(folder / "supply", INPUTS, 0, vvp,
-                                     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    folder, header, netlist, vvp = converter_deck.bench_setup("asscyc10_gates.vvp")
+    _, measures = converter_deck.run(folder / "supply", INPUTS, 0, vvp, header, netlist)
     analog_ua = -(measures["supply"] + measures["drivers"]) * 1e6
 
     # the logic draws nothing in co-simulation: its share is a Liberty estimate
@@ -43,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, KeyError, ValueError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        sys.exit(1)
+    converter_deck.bench_main("supply", main)

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -17,6 +18,7 @@ CONVERSION = CYCLES * CLOCK_PERIOD
 # and refreshes the cmfb for three periods before start rises
 TIME_STEP = 200e-9
 RESET_RELEASE = 1.1e-6
+DRIFT_RELEASE = 7.9e-6
 START_RISE = 8.0e-6
 FIRST_EDGE = 8.25e-6
 SOURCE_OHMS = 1000.0
@@ -60,8 +62,8 @@ def input_sources(inputs):
     return pwl(points_p), pwl(points_n)
 
 
-def reset_points(reset):
-    points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + 2e-9, 1.2)]
+def reset_points(reset, release=RESET_RELEASE):
+    points = [(0.0, 0.0), (release, 0.0), (release + 2e-9, 1.2)]
     if reset:
         cycle, conversion = reset
         fall = conversion_start(0) + (cycle + 0.3) * CLOCK_PERIOD
@@ -86,10 +88,13 @@ RETRY_OPTIONS = [".option klu reltol=5e-4 rshunt=1e12", ".option klu rshunt=1e12
 CHUNK = 2
 
 
-def build(inputs, trim, vvp, reset=None, options=OPTIONS):
+def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None):
     """Return the bench circuit (without models and cells) for the inputs; reset, if
     given, is a (cycle, conversion) pair: rst_n falls at that cycle of conversion 0 and
-    rises just before that conversion starts."""
+    rises just before that conversion starts. drift, if given, is the voltage that holds
+    the CMFB control node while the operating point is found, so that the CMFB capacitors
+    start with a wrong charge, as after leakage in a long reset, and the reset is then
+    released just before start."""
     conversions = len(inputs)
     stop = conversion_start(conversions) + 1e-6
     source_p, source_n = input_sources(inputs)
@@ -118,7 +123,7 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS):
         "",
         "* clock, reset and start, into the logic",
         f"vclk clk 0 pulse(0 1.2 0.25u 2n 2n 248n {CLOCK_PERIOD:.9g})",
-        f"vrst rst_n 0 pwl({reset_points(reset)})",
+        f"vrst rst_n 0 pwl({reset_points(reset, RESET_RELEASE if drift is None else DRIFT_RELEASE)})",
         f"vstart start 0 pwl(0 0 {START_RISE:.9g} 0 {START_RISE + 2e-9:.9g} 1.2)",
         "vlow low 0 0",
         "vhigh high 0 1.2",
@@ -163,6 +168,10 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS):
         "",
         f"xadc {' '.join(MACRO_PORTS)} asscyc10_analog",
         "",
+    ]
+    if drift is not None:
+        lines += [f".ic v(xadc.xcore.cmc)={drift:g}", ""]
+    lines += [
         ".control",
         "set num_threads=1",
         "save xadc.outp xadc.outn vdd#branch vdd_logic#branch",
@@ -193,8 +202,26 @@ def run_chunks(folder, inputs, trim, vvp, header, netlist):
     """Simulate the inputs CHUNK at a time in parallel processes, each from its own operating point,
     and return the logic's records and the deck's measures in input order."""
     chunks = [inputs[start:start + CHUNK] for start in range(0, len(inputs), CHUNK)]
-    running = [start_run(folder / f"chunk{index}", chunk, trim, vvp, header, netlist)
-               for index, chunk in enumerate(chunks)]
+    results = run_side_by_side([dict(folder=folder / f"chunk{index}", inputs=chunk, trim=trim, vvp=vvp,
+                                     header=header, netlist=netlist)
+                                for index, chunk in enumerate(chunks)])
+    records, measures = [], []
+    for chunk_records, chunk_measures in results:
+        records += chunk_records
+        measures += [chunk_measures[f"residue{index}"] for index in range(len(chunk_records))]
+    return records, measures
+
+
+def run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None):
+    """Simulate, and return (records, measures): the logic's conversions and the deck's measures."""
+    return run_side_by_side([dict(folder=folder, inputs=inputs, trim=trim, vvp=vvp, header=header,
+                                  netlist=netlist, reset=reset, drift=drift)])[0]
+
+
+def run_side_by_side(jobs):
+    """Start every job (the keyword arguments of start_run) at once, rerun those that stop
+    on a time step, and return their (records, measures) in job order."""
+    running = [start_run(**job) for job in jobs]
     results = [None] * len(running)
     while None in results:
         time.sleep(1)
@@ -205,22 +232,27 @@ def run_chunks(folder, inputs, trim, vvp, header, netlist):
                     running[index] = outcome
                 else:
                     results[index] = outcome
-    records, measures = [], []
-    for chunk_records, chunk_measures in results:
-        records += chunk_records
-        measures += [chunk_measures[f"residue{index}"] for index in range(len(chunk_records))]
-    return records, measures
+    return results
 
 
-def run(folder, inputs, trim, vvp, header, netlist, reset=None):
-    """Simulate, and return (records, measures): the logic's conversions and the deck's measures."""
-    outcome = start_run(folder, inputs, trim, vvp, header, netlist, reset)
-    while isinstance(outcome[0], tuple):
-        outcome = finish_run(*outcome)
-    return outcome
+def bench_setup(build_name):
+    """Return the sign-off run's folder, header and netlist, and the co-simulation build."""
+    vvp = ROOT / "build/cosim" / build_name
+    if not vvp.exists():
+        raise RuntimeError(f"{vvp} is missing: run make first")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vvp
 
 
-def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, options=OPTIONS):
+def bench_main(name, main, errors=()):
+    """Run a command bench's main, turning its failures into one line and exit status 1."""
+    try:
+        main()
+    except (RuntimeError, KeyError, ValueError, OSError) + tuple(errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None, options=OPTIONS):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "conversions.txt").unlink(missing_ok=True)
@@ -229,13 +261,13 @@ def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, options=OP
     deck.write_text("asscyc10 converter\n"
                     + Path(header).read_text()
                     + Path(netlist).read_text()
-                    + build(inputs, trim, "logic.vvp", reset, options)
+                    + build(inputs, trim, "logic.vvp", reset, options, drift)
                     + ".end\n")
     log = open(folder / "ngspice.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
     done = len(inputs) - (1 if reset else 0)
-    job = (folder, inputs, trim, vvp, header, netlist, reset)
+    job = (folder, inputs, trim, vvp, header, netlist, reset, drift)
     return job, process, log, done, options
 
 

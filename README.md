@@ -40,6 +40,7 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 | comparator_threshold (project row) | 15 mV | 5.25 mV at slow_cold; at fast_hot the search found all eight within 0.75 mV, but a later transient stopped on a time step, which voids the run | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V |
 | comparator_threshold_mismatch (project row) | 15 mV | 1.75 mV nominal at typical; not met in samples 1 and 2, where thresholds lie more than 32 mV from ideal | comparator bench, schematic, typical mismatch |
 | reset_recovery (project row) | 1 LSB | 0 LSB: code 712 after a reset in step 2 and 712 in the next conversion of 0.3125 V | recovery bench, schematic, typical, `signoff sim` |
+| drift_recovery (project row) | 1 LSB | 0 LSB: with the OTA outputs starting at 1.20 V and at 9 mV, the first conversion of 0.3125 V gives 712, as does the next; the first-step residue differs from the next conversion's by 18 uV and 166 uV | recovery bench, schematic, typical, `signoff sim` |
 | model rows, logic bench and flow | | not built | |
 
 The sign-off run is the clean-clone `.ci/run`; its report is build/signoff/asscyc10/report.json.
@@ -91,7 +92,16 @@ A conversion takes 100 cycles of the 2 MHz clock. Every switch enable is a regis
 | 85 to 93 | step 5 | decide, then a short amplify whose error is divided by 1024 at the input |
 | 94 to 99 | final | sixth decision, code and step codes registered, done at cycle 99; bank B is cleared and holds the OTA |
 
-The CMFB capacitors are refreshed every four cycles, in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. An asynchronous reset returns every switch to its idle state.
+The CMFB capacitors are refreshed every four cycles, in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. Both phases come from a counter that runs whether or not a conversion is in progress.
+
+| Cycle of the refresh period | cmfb_p1 | cmfb_p2 | Action |
+|---|---|---|---|
+| 0 | high | low | the refresh capacitors are charged to vcm and the bias of the NMOS sources |
+| 1 | low | low | |
+| 2 | low | high | the refresh capacitors share their charge with the CMFB capacitors |
+| 3 | low | low | |
+
+An asynchronous reset returns every switch to its idle state and stops the refresh, so leakage can drift the output common mode during a long reset. The refresh resumes as the reset is released. After a reset that left the OTA outputs at either rail, the common mode is still near the rail when step 1 begins, about 8 us later, and recovers during step 1's amplify phase. The first code then equals the next one (recovery bench, schematic, typical).
 
 ## Building and testing
 
