@@ -71,6 +71,7 @@ let low = ideal - span
 let high = ideal + span
 let decided = 0*index
 let undecided = 0
+let aborted = 0
 let iteration = 0
 while iteration < 7
   let middle = (low + high)/2
@@ -92,6 +93,13 @@ while iteration < 7
   alterparam vd7 = $&m7
   reset
   tran 100n 27u
+
+  * a transient stopped early leaves every later decision unread
+  let points = length(time)
+  let finished = time[points - 1]
+  if finished < 26.99e-6
+    let aborted = aborted + 1
+  end
 
   * a failed meas keeps its old value, so each level starts out of range
   let level = 0*index - 1
@@ -155,8 +163,8 @@ while j < 8
   let j = j + 1
 end
 let width_mv = 1000*(high[0] - low[0])
-echo "search width $&width_mv mV, $&stuck at an end, $&undecided undecided"
-if stuck + undecided = 0
+echo "search width $&width_mv mV, $&stuck at an end, $&undecided undecided, $&aborted transients stopped early"
+if stuck + undecided + aborted = 0
   let t0 = threshold[0]
   let t1 = threshold[1]
   let t2 = threshold[2]

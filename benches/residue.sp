@@ -40,9 +40,11 @@ xswitchesb vinp vinn outp outn vrefp vrefn off b_out
 + botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7 vdd 0 bottom_switches
 
 * the flash is left out to keep the run short, so each output carries the eight
-* 50 fF comparator input capacitors throughout
-xloadp vcmc outp cap_cmim w=5.77u l=5.77u m=8
-xloadn vcmc outn cap_cmim w=5.77u l=5.77u m=8
+* 150 fF comparator input capacitors and their 25 fF plate capacitors throughout
+xloadp vcmc outp cap_cmim w=10u l=10u m=8
+xloadn vcmc outn cap_cmim w=10u l=10u m=8
+xplatep outp 0 cap_cmim w=4.08u l=4.08u m=8
+xplaten outn 0 cap_cmim w=4.08u l=4.08u m=8
 
 * wiring estimates of asscyc10_analog and flash
 cwire_vinp vinp 0 120f

@@ -53,10 +53,12 @@ cwsn sn 0 80f
 
 * sampling bank and comparators, lumped per output
 xlp1 vcmi outp cap_cmim w=28.28u l=28.28u m=1
-xkp1 vcmc outp cap_cmim w=16.33u l=16.33u m=1
+xkp1 vcmc outp cap_cmim w=28.28u l=28.28u m=1
+xkp2 outp 0 cap_cmim w=11.55u l=11.55u m=1
 cwop outp 0 100f
 xln1 vcmi outn cap_cmim w=28.28u l=28.28u m=1
-xkn1 vcmc outn cap_cmim w=16.33u l=16.33u m=1
+xkn1 vcmc outn cap_cmim w=28.28u l=28.28u m=1
+xkn2 outn 0 cap_cmim w=11.55u l=11.55u m=1
 cwon outn 0 100f
 
 .control

@@ -77,7 +77,7 @@ def digital_names(prefix, bits):
 
 
 # KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three. A 1 Tohm shunt on
-# every node, which a floating comparator gate (50 fF) would need 50 ms to feel, lets the
+# every node, which a floating comparator gate (150 fF) would need 150 ms to feel, lets the
 # operating point converge and kept a strobe from stopping a run with "timestep too small"
 OPTIONS = ".option klu reltol=1e-3 rshunt=1e12"
 

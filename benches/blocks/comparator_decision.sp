@@ -1,5 +1,5 @@
 comparator decision time and current
-.param vcmc_level=0.66
+.param vcmc_level=0.55
 
 * supplies, the comparator has its own
 vdd vdd 0 {vdd}

@@ -10,7 +10,7 @@ crefp vrefp 0 10p
 vrefn_source refn 0 0.2
 rrefn refn vrefn 10
 crefn vrefn 0 10p
-vcmc_source cm 0 0.72
+vcmc_source cm 0 0.55
 rcmc cm vcmc 10k
 ccmc vcmc 0 1p
 

@@ -11,3 +11,5 @@ While the strobe is low, the common source node floats up to about one threshold
 ## Fix
 
 The latch was turned over: the input pair has its sources on vss, a PMOS header is switched by the strobe, and the latch nodes are reset to ground. The input channels then stay formed from the sample phase through the decision and the strobe no longer moves their charge. The gate kick at the strobe fell to about 3 mV at slow_cold. Inverters between the latch nodes and the NAND latch give both latch nodes the same load whatever the stored decision.
+
+That latch's mismatch offset later proved far too large ("Comparator offset in mismatch samples"). The StrongARM latch came back with the tap switches opened by the strobe before the tail conducts, so that the kick no longer reaches the ladder.
