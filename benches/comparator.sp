@@ -1,6 +1,10 @@
 comparator thresholds of the flash
 .include $ROOT/spice/flash.spice
 
+* a 1 Tohm shunt on every node, which a 150 fF gate would need 150 ms to feel; without it
+* the strobe stopped the fast_hot search once with "timestep too small" at vcmc
+.option rshunt=1e12
+
 * supplies and references
 vdd vdd 0 {vdd}
 vss vss 0 0
