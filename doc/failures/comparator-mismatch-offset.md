@@ -56,3 +56,5 @@ Two runs stopped in their seventh and last transient with "timestep too small", 
 The previous latch stopped the same way once at fast_hot, at node vrefn after its search had finished. Whether the stops come from the latch or from the bench has not been found.
 
 The larger input capacitors load the OTA output and the input more: each output now carries eight times 175 fF of comparator capacitance instead of eight times 50 fF while the comparators follow it.
+
+A 1 Tohm shunt on every node (`rshunt=1e12`) was then added to the comparator bench. With it the fast_hot search ran through (2.75 mV) and samples 1 and 2 gave 2.75 and 3.75 mV as before, but slow_cold and sample 3 stopped at the strobe of the second slot (5.0 us) with "timestep too small" at node vrefp (`signoff sim signoff/asscyc10.toml comparator --samples 3`, schematic). Each run stops in one of its seven transients and at a different corner with and without the shunt, so the stop is numerical and not a property of one corner. The rows comparator_threshold (slow_cold) and comparator_threshold_mismatch (sample 3) stay on the pending list until a stopped transient is run again inside the deck.

@@ -13,3 +13,9 @@ The shunt did not cure every case: at fast_hot a tester chunk stopped at 4.41 us
 Starting from an operating point did not remove the stops: in the first sign-off run after that change, six of 28 tester chunks stopped with "timestep too small ... cause unrecorded" a few nanoseconds after the clock edge that closes the DAC switches (cycle 16 or 41), at reltol 1e-3. Each was run again at reltol 1e-4. The cause, some breakpoint or event that the co-simulated logic and its bridges place within 1e-19 s of another, was not found.
 
 A rerun at reltol 1e-4 did not always help either: in two mismatch samples and in one typical DC chunk its operating point failed (gmin stepping failed, the initial time point stopped). The same decks at reltol 5e-4 converged and ran past the points where 1e-3 had stopped. A chunk that stops is therefore run again at 5e-4, and then at 1e-4, and every earlier log is kept as ngspice.attemptN.log.
+
+## Time-outs under a full machine
+
+The sign-off run starts eight benches at once, and each converter bench runs four ngspice processes side by side, so about thirty processes share eight cores and every run takes three to four times its CPU time in wall time. The recovery bench then simulated three conversions in one process. In a `signoff sim` of that bench while a sign-off run loaded the machine, the process stopped with "timestep too small" at 156.8 us, its rerun at reltol 5e-4 started from zero, and the bench passed its 60 minute time-out, which fails the check.
+
+Fix: the recovery bench runs four short processes side by side (a reference conversion, the reset run of two conversions, and one conversion from each drifted start), so that its longest process holds two conversions instead of three. The time-outs of the command and long deck benches were raised (converter 150 minutes, residue and recovery 120, supply and comparator 90), because a time-out only guards against a hung run and the sign-off run is bound by its total CPU time, an estimated 12 CPU-hours.
