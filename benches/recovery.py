@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Recovery bench: the first conversion after a reset during step 2, and the first after a
-long reset that left the CMFB capacitors drifted to either rail, each against a conversion
-of the same input from the usual start."""
+long reset that left the CMFB capacitors drifted to either rail, each against the second of
+two conversions of the same input from the usual start."""
 
 import sys
 from pathlib import Path
@@ -23,17 +23,20 @@ DRIFTS = {"high": 0.0, "low": 1.08}
 def main():
     folder, header, netlist, vvp = converter_deck.bench_setup("asscyc10_rtl.vvp")
     common = dict(trim=0, vvp=vvp, header=header, netlist=netlist)
-    jobs = [dict(folder=folder / "reference", inputs=[INPUT], **common),
+    jobs = [dict(folder=folder / "reference", inputs=[INPUT, INPUT], **common),
             dict(folder=folder / "reset", inputs=RESET_INPUTS, reset=(RESET_CYCLE, 1), **common)]
     jobs += [dict(folder=folder / f"drift_{side}", inputs=[INPUT], drift=level, **common)
              for side, level in DRIFTS.items()]
     (reference, reference_measures), (after_reset, reset_measures), *drifted = \
         converter_deck.run_side_by_side(jobs)
 
-    code_reference = reference[0][2]
+    # the first conversion from the usual start carries what the operating point left behind
+    code_reference = reference[1][2]
     code_after = after_reset[0][2]
     print(f"code_reference = {code_reference}")
-    print(f"residue_reference_v = {reference_measures['residue0']:.4f}")
+    print(f"residue_reference_v = {reference_measures['residue1']:.4f}")
+    print(f"code_first_from_start = {reference[0][2]}")
+    print(f"residue_first_from_start_v = {reference_measures['residue0']:.4f}")
     print(f"code_after_reset = {code_after}")
     print(f"residue_after_reset_v = {reset_measures['residue1']:.4f}")
     print(f"recovery_lsb = {abs(code_after - code_reference)}")

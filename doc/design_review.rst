@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A reset during step 2 leaves bank B holding a residue that asks the OTA for 1.6 V. The summing nodes stay about 76 mV off, and nothing clears them before step 1 of the next conversion.
      - medium
      - Bank B is cleared early in every sample phase (top plates at vcmi, Cf reset, units at k = 0) and only then holds the OTA.
-     - Built into the sequencer. The recovery bench converts with a reset during step 2 and holds that conversion to a conversion of the same input from the usual start within 1 LSB (row reset_recovery, at typical).
+     - Built into the sequencer. The recovery bench converts with a reset during step 2 and holds that conversion to the second of two conversions of the same input from the usual start within 1 LSB (row reset_recovery, at typical).
    * - C2
      - With no refresh schedule for the CMFB, a long idle at 105 C lets leakage drift the output common mode towards a rail.
      - medium
      - The CMFB refresh runs continuously, in idle and during conversions, with a period of four clock cycles.
-     - Built into the sequencer. A reset stops the refresh, so the recovery bench starts two conversions from a long reset that left the CMFB capacitors drifted to either rail, with the reset released 0.1 us before start, and holds each code to a conversion of the same input from the usual start within 1 LSB (row drift_recovery, at typical).
+     - Built into the sequencer. A reset stops the refresh, so the recovery bench starts two conversions from a long reset that left the CMFB capacitors drifted to either rail, with the reset released 0.1 us before start, and holds each code to the second of two conversions of the same input from the usual start within 1 LSB (row drift_recovery, at typical).
    * - C3
      - Eight inputs at the segment centres all leave the same first-step residue, so a trim error of 2 % reads as offset and the INL looks perfect.
      - medium

@@ -27,20 +27,20 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.00 LSB: all eight codes equal the ideal ones (trim word +7); the inputs sit on code centres, so this shows every code within ±0.5 LSB | converter bench, schematic, typical, in the sign-off run; 3,275 s of CPU time |
-| inl_corners | ±2 LSB | 0.00 LSB at every corner: typical (trim +7), slow_cold (+4), slow_hot (+11), fast_hot (+12) | converter bench, schematic, every corner, in the sign-off run |
-| inl_typical_mismatch | ±1 LSB | not met: in samples 1 and 2 a comparator offset of over 30 mV put the first step code on the wrong side of a tester input, and the trim procedure refused the conversions | converter bench, schematic, three mismatch samples at typical |
-| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.348 V at typical and slow_cold, 0.346 V at slow_hot and fast_hot | converter bench, schematic, typical |
-| residue_error at ±0.4 V | 0.8 mV | 0.0036 mV typical, 0.0077 mV slow_cold, 0.0155 mV slow_hot, 0.102 mV fast_hot (fitted stage gain 3.975, 3.981, 3.953, 3.954); 0.013 to 0.029 mV in mismatch samples 1 to 4, with the largest residue 0.410 V; samples 5 to 8 were still running when this table was written | residue bench, schematic, in the sign-off run |
-| phase_margin, differential | 60 deg | 87.1 typical, 89.3 slow_cold, 87.8 slow_hot, 86.8 fast_hot | loop bench, schematic, in the sign-off run |
-| phase_margin_cm | 60 deg | 79.3 typical, 78.9 slow_cold, 79.8 slow_hot, 80.9 fast_hot | loop bench, schematic, in the sign-off run |
-| startup | 20 us | 6.45 us typical, slow_cold and slow_hot, 4.45 us fast_hot | startup bench, schematic, in the sign-off run |
-| noise, input-referred estimate | 400 uV rms | 116 typical, 102 slow_cold, 127 slow_hot, 138 fast_hot | noise bench (.noise and kT/C), schematic, in the sign-off run |
-| supply_current | 50 uA | 28.8 uA: 14.4 uA analog and drivers from the transient, 14.4 uA logic as a Liberty estimate (the stretch goal of 25 uA is missed) | supply bench: transistor run plus OpenSTA on the synthesized logic, typical |
-| comparator_threshold (project row) | 15 mV | 5.25 mV at slow_cold; at fast_hot the search found all eight within 0.75 mV, but a later transient stopped on a time step, which voids the run | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V |
-| comparator_threshold_mismatch (project row) | 15 mV | 1.75 mV nominal at typical; not met in samples 1 and 2, where thresholds lie more than 32 mV from ideal | comparator bench, schematic, typical mismatch |
-| reset_recovery (project row) | 1 LSB | 0 LSB: code 712 after a reset in step 2 and 712 in the next conversion of 0.3125 V | recovery bench, schematic, typical, `signoff sim` |
-| drift_recovery (project row) | 1 LSB | 0 LSB: with the OTA outputs starting at 1.20 V and at 9 mV, the first conversion of 0.3125 V gives 712, as does the next; the first-step residue differs from the next conversion's by 18 uV and 166 uV | recovery bench, schematic, typical, `signoff sim` |
+| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.00 LSB: all eight codes equal the ideal ones (trim word +9); the inputs sit on code centres, so this shows every code within ±0.5 LSB | converter bench, schematic, typical, in the sign-off run; 3,829 s of CPU time |
+| inl_corners | ±2 LSB | 0.00 LSB at every corner: typical (trim +9), slow_cold (+7), slow_hot (+16), fast_hot (+15) | converter bench, schematic, every corner, in the sign-off run |
+| inl_typical_mismatch | ±1 LSB | 0.45 LSB (trim +9), 0.00 LSB (+7) and SAMPLE3 in samples 1 to 3 | converter bench, schematic, three mismatch samples at typical, in the sign-off run |
+| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.347 V at typical, 0.348 V at slow_cold, 0.344 V at slow_hot and 0.345 V at fast_hot; 0.353 V in the mismatch samples | converter bench, schematic, in the sign-off run |
+| residue_error at ±0.4 V | 0.8 mV | 0.0051 mV typical, 0.0065 mV slow_cold, 0.0167 mV slow_hot, 0.257 mV fast_hot (fitted stage gain 3.966, 3.973, 3.939, 3.943); RESMM | residue bench, schematic, in the sign-off run |
+| phase_margin, differential | 60 deg | 87.9 typical, 92.4 slow_cold, 88.7 slow_hot, 87.6 fast_hot | loop bench, schematic, in the sign-off run |
+| phase_margin_cm | 60 deg | 81.0 typical, 83.9 slow_cold, 81.8 slow_hot, 82.4 fast_hot | loop bench, schematic, in the sign-off run |
+| startup | 20 us | 8.45 us typical, 12.45 us slow_cold, 10.45 us slow_hot, 6.45 us fast_hot | startup bench, schematic, in the sign-off run |
+| noise, input-referred estimate | 400 uV rms | 113 typical, 100 slow_cold, 123 slow_hot, 134 fast_hot | noise bench (.noise and kT/C), schematic, in the sign-off run |
+| supply_current | 50 uA | 30.8 uA: 16.4 uA analog and drivers from the transient, 14.4 uA logic as a Liberty estimate (the stretch goal of 25 uA is missed) | supply bench: transistor run plus OpenSTA on the synthesized logic, typical, in the sign-off run |
+| comparator_threshold (project row) | 15 mV | 2.75 mV at fast_hot; not measured at slow_cold, where a transient of the search stopped with "timestep too small" at the strobe | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V, COMPRUN |
+| comparator_threshold_mismatch (project row) | 15 mV | 2.75 and 3.75 mV in samples 1 and 2; not measured in sample 3, where a transient stopped in the same way | comparator bench, schematic, typical mismatch, COMPRUN |
+| reset_recovery (project row) | 1 LSB | RECOVERY | recovery bench, schematic, typical, in the sign-off run |
+| drift_recovery (project row) | 1 LSB | DRIFT | recovery bench, schematic, typical, in the sign-off run |
 | model rows, logic bench and flow | | not built | |
 
 The sign-off run is the clean-clone `.ci/run`; its report is build/signoff/asscyc10/report.json.
@@ -51,9 +51,9 @@ These shortfalls against the plan's block budgets are not rows of the specificat
 
 | Budget | Plan | Found | Run |
 |---|---|---|---|
-| OTA DC gain at ±0.45 V output | 64 dB | 63.2 dB typical, 65.0 slow_cold, 58.3 slow_hot, 56.2 fast_hot | loop bench, schematic, `signoff sim` at each corner |
+| OTA DC gain at ±0.45 V output | 64 dB | 63.2 dB typical, 65.0 slow_cold, 58.3 slow_hot, 56.2 fast_hot | loop bench, schematic, in the sign-off run |
 | OTA output common mode | within 2 mV of vcm | 1.5 to 3.0 mV average | block bench cmfb_settle, schematic, four corners |
-| Control logic current | 5 uA | 15.3 uA (140 flip-flops, no clock gating) | OpenSTA on the synthesized netlist, typical Liberty, two conversions |
+| Control logic current | 5 uA | 14.4 uA (140 flip-flops, no clock gating) | OpenSTA on the synthesized netlist, typical Liberty, two conversions of the supply bench in the sign-off run |
 | Trim word with 0.3 LSB rms input noise | within one step | two or more steps off for about 13 % of noise seeds | the behavioural converter of tests/test_trim.py over seeds 0 to 99, a sweep outside the committed tests |
 
 ## Ports
