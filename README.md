@@ -29,21 +29,21 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 |---|---|---|---|
 | inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.00 LSB: all eight codes equal the ideal ones (trim word +9); the inputs sit on code centres, so this shows every code within ±0.5 LSB | converter bench, schematic, typical, in the sign-off run; 3,829 s of CPU time |
 | inl_corners | ±2 LSB | 0.00 LSB at every corner: typical (trim +9), slow_cold (+7), slow_hot (+16), fast_hot (+15) | converter bench, schematic, every corner, in the sign-off run |
-| inl_typical_mismatch | ±1 LSB | 0.45 LSB (trim +9), 0.00 LSB (+7) and SAMPLE3 in samples 1 to 3 | converter bench, schematic, three mismatch samples at typical, in the sign-off run |
+| inl_typical_mismatch | ±1 LSB | 0.45 LSB (trim +9), 0.00 LSB (+7) and 0.43 LSB (+8) in samples 1 to 3 | converter bench, schematic, three mismatch samples at typical, in the sign-off run |
 | first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.347 V at typical, 0.348 V at slow_cold, 0.344 V at slow_hot and 0.345 V at fast_hot; 0.353 V in the mismatch samples | converter bench, schematic, in the sign-off run |
-| residue_error at ±0.4 V | 0.8 mV | 0.0051 mV typical, 0.0065 mV slow_cold, 0.0167 mV slow_hot, 0.257 mV fast_hot (fitted stage gain 3.966, 3.973, 3.939, 3.943); RESMM | residue bench, schematic, in the sign-off run |
+| residue_error at ±0.4 V | 0.8 mV | 0.0051 mV typical, 0.0065 mV slow_cold, 0.0167 mV slow_hot, 0.257 mV fast_hot (fitted stage gain 3.966, 3.973, 3.939, 3.943); 0.006 to 0.027 mV in mismatch samples 1 to 8, with the largest residue 0.409 V | residue bench, schematic, in the sign-off run |
 | phase_margin, differential | 60 deg | 87.9 typical, 92.4 slow_cold, 88.7 slow_hot, 87.6 fast_hot | loop bench, schematic, in the sign-off run |
 | phase_margin_cm | 60 deg | 81.0 typical, 83.9 slow_cold, 81.8 slow_hot, 82.4 fast_hot | loop bench, schematic, in the sign-off run |
 | startup | 20 us | 8.45 us typical, 12.45 us slow_cold, 10.45 us slow_hot, 6.45 us fast_hot | startup bench, schematic, in the sign-off run |
 | noise, input-referred estimate | 400 uV rms | 113 typical, 100 slow_cold, 123 slow_hot, 134 fast_hot | noise bench (.noise and kT/C), schematic, in the sign-off run |
 | supply_current | 50 uA | 30.8 uA: 16.4 uA analog and drivers from the transient, 14.4 uA logic as a Liberty estimate (the stretch goal of 25 uA is missed) | supply bench: transistor run plus OpenSTA on the synthesized logic, typical, in the sign-off run |
-| comparator_threshold (project row) | 15 mV | 2.75 mV at fast_hot; not measured at slow_cold, where a transient of the search stopped with "timestep too small" at the strobe | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V, COMPRUN |
-| comparator_threshold_mismatch (project row) | 15 mV | 2.75 and 3.75 mV in samples 1 and 2; not measured in sample 3, where a transient stopped in the same way | comparator bench, schematic, typical mismatch, COMPRUN |
-| reset_recovery (project row) | 1 LSB | RECOVERY | recovery bench, schematic, typical, in the sign-off run |
-| drift_recovery (project row) | 1 LSB | DRIFT | recovery bench, schematic, typical, in the sign-off run |
+| comparator_threshold (project row) | 15 mV | 2.75 mV at fast_hot; not measured at slow_cold, where a transient of the search stopped with "timestep too small" at the strobe | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V, in the sign-off run |
+| comparator_threshold_mismatch (project row) | 15 mV | 2.75 and 3.75 mV in samples 1 and 2; not measured in sample 3, where a transient stopped in the same way | comparator bench, schematic, typical mismatch, in the sign-off run |
+| reset_recovery (project row) | 1 LSB | 1 LSB (met at the limit): code 712 after a reset in step 2, against 713 in the second of two conversions of 0.3125 V from the usual start (trim 0, which puts this input near a code edge); the first-step residues are -0.3475 V and -0.3460 V | recovery bench, schematic, typical, `signoff sim` |
+| drift_recovery (project row) | 1 LSB | 1 LSB (met at the limit): with the OTA outputs starting at either rail, the first conversion gives 712 (residues -0.3477 V and -0.3475 V), against the same reference of 713 | recovery bench, schematic, typical, `signoff sim` |
 | model rows, logic bench and flow | | not built | |
 
-The sign-off run is the clean-clone `.ci/run`; its report is build/signoff/asscyc10/report.json.
+The sign-off run is a clean-clone `.ci/run` of the same circuits, whose signoff run took 96 minutes and ended SIGNOFF OPEN; its report is build/signoff/asscyc10/report.json. The CI script then failed on reading that verdict line, which doc/failures/ci-verdict-line.md describes, and the whole run was not repeated after the fix.
 
 ## Budgets not yet met
 
@@ -101,7 +101,7 @@ The CMFB capacitors are refreshed every four cycles, in idle as well as during c
 | 2 | low | high | the refresh capacitors share their charge with the CMFB capacitors |
 | 3 | low | low | |
 
-An asynchronous reset returns every switch to its idle state and stops the refresh, so leakage can drift the output common mode during a long reset. The refresh resumes as the reset is released. After a reset that left the OTA outputs at either rail, the common mode is still near the rail when step 1 begins, about 8 us later, and recovers during step 1's amplify phase. The first code then equals the next one (recovery bench, schematic, typical).
+An asynchronous reset returns every switch to its idle state and stops the refresh, so leakage can drift the output common mode during a long reset. The refresh resumes as the reset is released. After a reset that left the OTA outputs at either rail, the common mode is still near the rail when step 1 begins, about 8 us later, and recovers during step 1's amplify phase. The first code then differs from a settled conversion by at most 1 LSB (recovery bench, schematic, typical). The first-step residue of 0.3125 V is -0.3475 V after a reset in step 2 or a drifted start, whose conversions begin on the same phase of the refresh counter, and -0.3460 V in conversions from the usual start, which begin on a phase two cycles away. The phase of the refresh against the conversion is the one timing difference found between these runs, so the refresh must be tied to the conversion's timing, which is not done yet and is on the pending list.
 
 ## Building and testing
 
