@@ -30,7 +30,7 @@ def main():
     (reference, reference_measures), (after_reset, reset_measures), *drifted = \
         converter_deck.run_side_by_side(jobs)
 
-    # the first conversion from the usual start carries what the operating point left behind
+    # the reference follows a whole conversion instead of the operating point
     code_reference = reference[1][2]
     code_after = after_reset[0][2]
     print(f"code_reference = {code_reference}")
