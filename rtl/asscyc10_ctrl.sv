@@ -55,8 +55,9 @@ module asscyc10_ctrl (
   logic       next_busy;
   logic [6:0] next;
 
-  // cycle counter
-  assign go        = busy ? (cycle != 7'(LAST) || start) : start;
+  // cycle counter; a start from idle waits for the refresh phase that lines cycle 0 up
+  // with cmfb_p1, and a conversion of 100 cycles keeps them lined up
+  assign go        = busy ? (cycle != 7'(LAST) || start) : (start && refresh == 2'd3);
   assign next_busy = go;
   assign next      = (busy && cycle != 7'(LAST)) ? cycle + 7'd1 : 7'd0;
 
@@ -87,6 +88,7 @@ module asscyc10_ctrl (
   logic n_a_amp, n_b_amp, n_a_hold, n_b_hold, n_a_track, n_b_track;
   logic n_a_top, n_a_in, n_a_out, n_b_top, n_b_out, n_b_clear, n_b_idle;
   logic capture_a, capture_b;
+  logic n_quiet;
 
   assign active = next_busy;
 
@@ -117,6 +119,9 @@ module asscyc10_ctrl (
     n_b_out   = spans(next, 17, D2) || spans(next, 58, D4) || spans(next, 90, D6);
     n_a_hold  = n_a_amp;
     n_b_hold  = n_b_amp || n_b_idle;
+
+    // no cmfb charge sharing in the four cycles before any top plates open
+    n_quiet   = decide(next, -4) || decide(next, -3) || decide(next, -2) || decide(next, -1);
 
     capture_a = n_capture && (next == 7'd16 || next == 7'd57 || next == 7'd89);
     capture_b = n_capture && (next == 7'd41 || next == 7'd73);
@@ -149,7 +154,7 @@ module asscyc10_ctrl (
       cmfb_p2    <= 1'b0;
     end else begin
       cmfb_p1 <= refresh == 2'd3;
-      cmfb_p2 <= refresh == 2'd1;
+      cmfb_p2 <= refresh == 2'd1 && !(active && n_quiet);
 
       if (active) begin
         a_top      <= n_a_top;

@@ -62,6 +62,29 @@ module ctrl_gates_tb;
   int unknowns = 0;
   int conversions = 0;
 
+  // cmfb refresh against the sampling edges: no charge sharing in the four cycles before
+  // top plates open after tracking, and cycle 0 of every conversion on cmfb_p1
+  int refresh_faults = 0;
+  logic [3:0] shared_history = '0;
+  int a_top_run = 0;
+  int b_top_run = 0;
+  logic a_in_before = 1'b0;
+
+  always @(negedge clk) if (rst_n) begin
+    if ((!rtl_out[0] && a_top_run >= 5 || !rtl_out[22] && b_top_run >= 5) && shared_history != 0) begin
+      $display("cycle %0d: cmfb_p2 within four cycles of a sampling edge", cycles);
+      refresh_faults++;
+    end
+    if (rtl_out[2] && !a_in_before && !rtl_out[49]) begin
+      $display("cycle %0d: conversion starts off the cmfb_p1 phase", cycles);
+      refresh_faults++;
+    end
+    a_top_run = rtl_out[0] ? a_top_run + 1 : 0;
+    b_top_run = rtl_out[22] ? b_top_run + 1 : 0;
+    a_in_before = rtl_out[2];
+    shared_history = {shared_history[2:0], rtl_out[50]};
+  end
+
   always @(negedge clk) begin
     cycles++;
     if ($isunknown(gate_out)) begin
@@ -89,8 +112,11 @@ module ctrl_gates_tb;
     $display("conversions = %0d", conversions);
     $display("mismatches = %0d", mismatches);
     $display("unknowns = %0d", unknowns);
+    $display("refresh_faults = %0d", refresh_faults);
     if (conversions != CONVERSIONS || mismatches != 0 || unknowns != 0)
       $fatal(1, "gate-level model differs from the register-transfer model");
+    if (refresh_faults != 0)
+      $fatal(1, "cmfb refresh falls on a sampling edge or off the conversion's phase");
     $display("passed");
     $finish;
   end
