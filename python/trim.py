@@ -14,12 +14,23 @@ OFFSETS_V = (0.030, 0.045, 0.060, 0.075)
 EXPECTED_V = tuple(sorted([TRANSITION_V - offset for offset in OFFSETS_V] + [TRANSITION_V + offset for offset in OFFSETS_V]))
 MATCH_V = 1e-3
 
+# each input is applied as a staircase of 16 levels 1/64 LSB apart, a quarter LSB in all; without
+# it a noiseless converter repeats one quantization error of the sixth decision (up to 1/16 LSB)
+# in every conversion of an input, and the fitted step misses by up to two trim words
+LEVELS = 16
+LEVEL_STEP_V = 1.6 / 1024 / 64
+
 # floating sums of equal steps can differ in the last bits, and a tie must go to the word nearer zero
 TIE_LSB = 1e-9
 
 
 class TrimError(Exception):
     pass
+
+
+def tester_program(repeats=LEVELS):
+    """Input levels in V, in the order the tester applies them."""
+    return [v + (level - (repeats - 1) / 2) * LEVEL_STEP_V for v in EXPECTED_V for level in range(repeats)]
 
 
 def step_codes(raw):

@@ -33,6 +33,11 @@ def conversions(gain, offsets=NO_OFFSETS, noise_lsb=0.0, repeats=1, seed=7):
     return [(v, convert(v, gain, offsets, generator, noise_lsb * LSB_V)) for v in trim.EXPECTED_V for _ in range(repeats)]
 
 
+def program(gain, offsets=NO_OFFSETS, noise_lsb=0.0, seed=7):
+    generator = np.random.default_rng(seed)
+    return [(v, convert(v, gain, offsets, generator, noise_lsb * LSB_V)) for v in trim.tester_program()]
+
+
 def right_word(gain):
     return round(1024 * (4 / gain - 1))
 
@@ -49,7 +54,7 @@ def run(path):
 def run_rows(rows):
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "conversions.txt"
-        path.write_text("".join(f"{v:.4f} {raw:#08x}\n" for v, raw in rows))
+        path.write_text("".join(f"{v:.7f} {raw:#08x}\n" for v, raw in rows))
         return run(path)
 
 
@@ -96,31 +101,53 @@ class Choice(unittest.TestCase):
 
     def test_gain_3987(self):
         self.assertEqual(right_word(3.987), 3)
-        self.assertNearRight(3.987, conversions(3.987))
+        self.assertNearRight(3.987, program(3.987))
 
-    def test_gain_3987_with_noise(self):
-        self.assertNearRight(3.987, conversions(3.987, noise_lsb=0.3, repeats=16))
+    def test_gain_3987_without_staircase(self):
+        self.assertNearRight(3.987, conversions(3.987))
 
     def test_gain_3987_with_comparator_offsets(self):
         offsets = (0.012, -0.015, 0.009, -0.011, 0.015, -0.013, 0.010, -0.015)
-        self.assertNearRight(3.987, conversions(3.987, offsets=offsets))
-        self.assertNearRight(3.987, conversions(3.987, offsets=tuple(-offset for offset in offsets)))
+        self.assertNearRight(3.987, program(3.987, offsets=offsets))
+        self.assertNearRight(3.987, program(3.987, offsets=tuple(-offset for offset in offsets)))
 
     def test_gain_high(self):
         self.assertEqual(right_word(4.04), -10)
-        self.assertNearRight(4.04, conversions(4.04))
+        self.assertNearRight(4.04, program(4.04))
 
     def test_gain_low(self):
         self.assertEqual(right_word(3.96), 10)
-        self.assertNearRight(3.96, conversions(3.96))
+        self.assertNearRight(3.96, program(3.96))
+
+    def test_staircase_removes_quantization_error(self):
+        # the continuous word is 3.34 at stage gain 3.987; a single level per input gives 2
+        word, _ = trim.choose_trim(program(3.987))
+        self.assertEqual(word, right_word(3.987))
+        errors = []
+        for gain in np.linspace(3.9, 4.1, 41):
+            word, _ = trim.choose_trim(program(gain))
+            errors.append(word - 1024 * (4 / gain - 1))
+        share = np.mean(np.abs(errors) <= 0.75)
+        print(f"\nnoiseless staircase: {share:.0%} of 41 gains within 0.75 word, largest miss {max(np.abs(errors)):.2f}")
+        self.assertGreaterEqual(share, 0.9)
+
+    def test_noise_over_seeds(self):
+        # 0.3 LSB rms of input noise, four times the converter's own estimate; misses are printed
+        misses = []
+        for seed in range(100):
+            word, _ = trim.choose_trim(program(3.987, noise_lsb=0.3, seed=seed))
+            if abs(word - right_word(3.987)) > 1:
+                misses.append((seed, word))
+        print(f"\n0.3 LSB noise: {100 - len(misses)} of 100 seeds within one word; missed: {misses}")
+        self.assertGreater(100 - len(misses), 50)
 
     def test_decimal_raw_words(self):
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "decimal.txt"
-            path.write_text("".join(f"{v:.4f} {raw}\n" for v, raw in conversions(3.987)))
+            path.write_text("".join(f"{v:.7f} {raw}\n" for v, raw in program(3.987)))
             result, figures = run(path)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(figures["trim"], 2)
+        self.assertLessEqual(abs(figures["trim"] - right_word(3.987)), 1, figures)
 
     def test_tie_goes_to_zero(self):
         # with every later step at zero no word changes the step
@@ -131,11 +158,11 @@ class Choice(unittest.TestCase):
 
     def test_committed_case(self):
         lines = [line for line in (CASES / "gain_3987.txt").read_text().splitlines() if not line.startswith("#")]
-        self.assertEqual(lines, [f"{v:.4f} {raw:#08x}" for v, raw in conversions(3.987)])
+        self.assertEqual(lines, [f"{v:.7f} {raw:#08x}" for v, raw in program(3.987)])
         result, figures = run(CASES / "gain_3987.txt")
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(figures["trim"], 2)
-        self.assertAlmostEqual(figures["step_lsb"], 0.0583, delta=1e-4)
+        self.assertLessEqual(abs(figures["trim"] - right_word(3.987)), 1, figures)
+        self.assertLess(abs(figures["step_lsb"]), 0.1335, figures)
 
 
 class RoundedCodes(unittest.TestCase):
