@@ -48,6 +48,7 @@ def main():
     # DC inputs at that word
     records, dc_residues = converter_deck.run_chunks(folder / "dc", dc_inputs, word, vvp, header, netlist)
     codes = [code for _, _, code in records]
+    values = [trim.reconstruct(raw, word)[0] for _, raw, _ in records]
     for value, (_, raw, code) in zip(dc_inputs, records):
         expected = trim.reconstruct(raw, word)[1]
         if code != expected:
@@ -55,14 +56,16 @@ def main():
                                f"arithmetic gives {expected}")
     residues += dc_residues
     inl, offset, gain_error = linearity.fit(dc_inputs, codes)
+    inl_fine = linearity.fit(dc_inputs, values)[0]
 
     with open(folder / "codes.txt", "w") as listing:
         for value, (_, raw, code) in zip(dc_inputs, records):
-            listing.write(f"{value:+.4f} V  raw 0x{raw:06x}  code {code}\n")
+            listing.write(f"{value:+.5f} V  raw 0x{raw:06x}  code {code}\n")
 
     print(f"trim_word = {word}")
     print(f"trim_step_lsb = {step:.4f}")
     print(f"inl_lsb = {inl:.4f}")
+    print(f"inl_fine_lsb = {inl_fine:.4f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain_error_pct = {gain_error:.4f}")
     print(f"residue_max_v = {max(abs(value) for value in residues):.4f}")

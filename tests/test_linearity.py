@@ -6,7 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 import linearity
 
-INPUTS = [-0.7125, -0.45, -0.3125, -0.0875, 0.05, 0.3125, 0.45, 0.7125]
+INPUTS = [-0.71205, -0.45055, -0.3119, -0.0879, 0.05055, 0.31205, 0.4504, 0.7119]
+CENTRES = [-0.7125, -0.45, -0.3125, -0.0875, 0.05, 0.3125, 0.45, 0.7125]
 
 
 def ideal(value, offset=0.0, gain=1.0):
@@ -44,6 +45,21 @@ class FitTest(unittest.TestCase):
             codes[large] -= 1.5
             inl, _, _ = linearity.fit(INPUTS, codes)
             self.assertGreater(inl, 1.2, (small, large))
+
+    def test_alternating_error_seen_unrounded(self):
+        # raw values at 1/8 LSB keep an error that whole codes on code centres would hide
+        values = [ideal(value) + (0.49 if index % 2 else -0.49) for index, value in enumerate(INPUTS)]
+        inl, _, _ = linearity.fit(INPUTS, values)
+        self.assertAlmostEqual(inl, 0.63, delta=0.02)
+        centred = [round(ideal(value) + (0.49 if index % 2 else -0.49)) for index, value in enumerate(CENTRES)]
+        hidden, _, _ = linearity.fit(CENTRES, centred)
+        self.assertLess(hidden, 1e-9)
+
+    def test_single_error_seen_unrounded(self):
+        values = [ideal(value) for value in INPUTS]
+        values[3] += 1.45
+        inl, _, _ = linearity.fit(INPUTS, values)
+        self.assertAlmostEqual(inl, 1.45 * (1 - 1 / 8 - 0.0879 ** 2 / sum(v * v for v in INPUTS)), delta=0.05)
 
     def test_swapped_sign_of_gain(self):
         codes = [ideal(-value) for value in INPUTS]
