@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 import converter_deck
+import trim
 
 # bank B holds a first-step residue of +0.35 V when the reset falls in step 2
 INPUT = 0.3125
@@ -18,6 +19,17 @@ RESET_CYCLE = 45
 
 # CMFB control node held low drives both OTA outputs to vdd, held high drives them to vss
 DRIFTS = {"high": 0.0, "low": 1.08}
+
+
+def value(record):
+    """Unrounded result of a conversion at trim word 0, in LSB."""
+    return trim.reconstruct(record[1], 0)[0]
+
+
+def worst_difference(reference, values):
+    if not values:
+        raise RuntimeError("no conversion to compare")
+    return max(abs(item - reference) for item in values)
 
 
 def main():
@@ -31,23 +43,20 @@ def main():
         converter_deck.run_side_by_side(jobs)
 
     # the reference follows a whole conversion instead of the operating point
-    code_reference = reference[1][2]
-    code_after = after_reset[0][2]
-    print(f"code_reference = {code_reference}")
+    reference_value = value(reference[1])
+    print(f"value_reference_lsb = {reference_value:.4f}")
     print(f"residue_reference_v = {reference_measures['residue1']:.4f}")
-    print(f"code_first_from_start = {reference[0][2]}")
+    print(f"value_first_from_start_lsb = {value(reference[0]):.4f}")
     print(f"residue_first_from_start_v = {reference_measures['residue0']:.4f}")
-    print(f"code_after_reset = {code_after}")
+    print(f"value_after_reset_lsb = {value(after_reset[0]):.4f}")
     print(f"residue_after_reset_v = {reset_measures['residue1']:.4f}")
-    print(f"recovery_lsb = {abs(code_after - code_reference)}")
+    print(f"recovery_lsb = {worst_difference(reference_value, [value(after_reset[0])]):.4f}")
 
-    worst = 0
     for side, (records, measures) in zip(DRIFTS, drifted):
-        code = records[0][2]
-        print(f"code_drift_{side} = {code}")
+        print(f"value_drift_{side}_lsb = {value(records[0]):.4f}")
         print(f"residue_drift_{side}_v = {measures['residue0']:.4f}")
-        worst = max(worst, abs(code - code_reference))
-    print(f"drift_lsb = {worst}")
+    drifted_values = [value(records[0]) for records, _ in drifted]
+    print(f"drift_lsb = {worst_difference(reference_value, drifted_values):.4f}")
 
 
 if __name__ == "__main__":

@@ -16,10 +16,20 @@ import converter_deck
 INPUTS = [0.05, -0.45]
 
 
+def drawn_ua(measures, names):
+    """Average current drawn from the named supplies; ngspice gives a source that delivers
+    current a negative branch current."""
+    currents = {name: -measures[name] * 1e6 for name in names}
+    for name, current in currents.items():
+        if current < 0:
+            raise RuntimeError(f"supply {name} takes in {-current:.3f} uA instead of delivering it")
+    return sum(currents.values())
+
+
 def main():
     folder, header, netlist, vvp = converter_deck.bench_setup("asscyc10_gates.vvp")
     _, measures = converter_deck.run(folder / "supply", INPUTS, 0, vvp, header, netlist)
-    analog_ua = -(measures["supply"] + measures["drivers"]) * 1e6
+    analog_ua = drawn_ua(measures, ["supply", "drivers"])
 
     # the logic draws nothing in co-simulation: its share is a Liberty estimate
     vcd = folder / "supply" / "activity.vcd"
