@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numerical models. Each finding that held is kept here with its failing case, its severity, the fix and the test or run that covers it. A second reading of the plan added C1 to C3.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numerical models. Each finding that held is kept here with its failing case, its severity, the fix and the test or run that covers it. A second reading of the plan added C1 to C3, and a review of the first converter that ran at every corner added R9 to R21.
 
 .. list-table::
    :header-rows: 1
@@ -67,5 +67,25 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - The eight DC inputs leave first-step residues that alternate in sign, at ±0.35 V and ±0.2 V.
      - tests/cases/converter/dc_inputs.txt, used by the converter bench.
+   * - R9
+     - The free-running CMFB refresh shares charge onto the outputs on a counter that is not tied to the conversion, so the output at the sampling edge moves by up to 8 mV with the refresh phase, about 20 trim steps.
+     - high
+     - The sequencer drives the refresh. A start from idle waits for the phase that puts cmfb_p1 in cycle 0, a conversion of 100 cycles keeps that phase, and cmfb_p2 is dropped in the four cycles before any top plates open.
+     - ``make gates-check`` counts charge sharing within four cycles of a sampling edge and conversions that start off the cmfb_p1 phase. The residue bench drives the same schedule and reads at the converter's own sampling edge. The recovery bench starts one conversion on each of the four phases of the idle refresh (row refresh_phase).
+   * - R10
+     - Inputs on code centres and a fit of whole codes read an alternating ±0.49 LSB error as 0.000 LSB and a 1.45 LSB error at one input as 0.873 LSB.
+     - high
+     - The DC inputs sit 0.26 to 0.38 LSB off their code centres, and the converter bench prints the INL of the unrounded values at 1/8 LSB beside inl_lsb. The recovery rows compare unrounded values.
+     - ``tests/test_linearity.py`` sees both errors at their size; converter.inl_fine_lsb at every corner.
+   * - R12
+     - Without noise the procedure returns word 2 where 3 is right at stage gain 3.987. Every conversion of a tester input repeats one quantization error of the sixth decision, up to 1/16 LSB, so the fitted step misses by up to two words over the range of stage gains.
+     - medium
+     - The tester applies each input as a staircase of 16 levels 1/64 LSB apart, which spreads the quantization error evenly over each input.
+     - ``tests/test_trim.py``: word 3 at gain 3.987 without noise, 41 gains from 3.9 to 4.1 within 0.75 word, and 100 noise seeds at 0.3 LSB rms with their share within one word printed and the misses listed.
+   * - R17
+     - The command benches' parsers, the supply sign and recovery's worst-of have no tests, and a combiner that rounds half down passes the fast logic tests.
+     - medium
+     - Unit tests for each, and an Icarus bench that drives the combiner with random raw and trim words.
+     - ``tests/test_benches.py``; ``tests/test_combiner.py`` compares 2,000 random words with the trim script's arithmetic and catches a planted round-half-down copy.
 
 The plan's 64 dB is the OTA's DC gain, and its loop gain is 49.6 dB. The loop and noise benches need bench-only DC paths for the floating summing and CMFB nodes.

@@ -92,16 +92,16 @@ A conversion takes 100 cycles of the 2 MHz clock. Every switch enable is a regis
 | 85 to 93 | step 5 | decide, then a short amplify whose error is divided by 1024 at the input |
 | 94 to 99 | final | sixth decision, code and step codes registered, done at cycle 99; bank B is cleared and holds the OTA |
 
-The CMFB capacitors are refreshed every four cycles, in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. Both phases come from a counter that runs whether or not a conversion is in progress.
+The CMFB capacitors are refreshed every four cycles, in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins up to three cycles after start rises, and a conversion of 100 cycles keeps that phase. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before any top plates open.
 
-| Cycle of the refresh period | cmfb_p1 | cmfb_p2 | Action |
+| Cycle (conversion cycle mod 4) | cmfb_p1 | cmfb_p2 | Action |
 |---|---|---|---|
 | 0 | high | low | the refresh capacitors are charged to vcm and the bias of the NMOS sources |
 | 1 | low | low | |
-| 2 | low | high | the refresh capacitors share their charge with the CMFB capacitors |
+| 2 | low | high, except in cycles 10, 34, 50, 66, 82 and 90 | the refresh capacitors share their charge with the CMFB capacitors |
 | 3 | low | low | |
 
-An asynchronous reset returns every switch to its idle state and stops the refresh, so leakage can drift the output common mode during a long reset. The refresh resumes as the reset is released. After a reset that left the OTA outputs at either rail, the common mode is still near the rail when step 1 begins, about 8 us later, and recovers during step 1's amplify phase. The first code then differs from a settled conversion by at most 1 LSB (recovery bench, schematic, typical). The first-step residue of 0.3125 V is -0.3475 V after a reset in step 2 or a drifted start, whose conversions begin on the same phase of the refresh counter, and -0.3460 V in conversions from the usual start, which begin on a phase two cycles away. The phase of the refresh against the conversion is the one timing difference found between these runs, so the refresh must be tied to the conversion's timing, which is not done yet and is on the pending list.
+An asynchronous reset returns every switch to its idle state and stops the refresh, so leakage can drift the output common mode during a long reset. The refresh resumes as the reset is released. After a reset that left the OTA outputs at either rail, the common mode is still near the rail when step 1 begins and recovers during step 1's amplify phase.
 
 ## Building and testing
 
