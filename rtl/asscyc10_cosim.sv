@@ -56,7 +56,9 @@ module asscyc10_cosim (
 `endif
 
 `ifdef ACTIVITY
+  // the activity window opens with the first conversion, as the analog current's does
   initial begin
+    @(posedge bank_a[2]);
     $dumpfile("activity.vcd");
     $dumpvars(0, ctrl);
   end
