@@ -15,10 +15,12 @@ CLOCK_PERIOD = 0.5e-6
 CYCLES = 100
 CONVERSION = CYCLES * CLOCK_PERIOD
 # the run starts from an operating point with reset asserted; the logic then leaves reset
-# and refreshes the cmfb for three periods before start rises
+# and refreshes the cmfb for three periods before start rises. A start is taken only on the
+# fourth rising edge after a reset is released and on every fourth edge after that, so every
+# release falls 3.3 cycles, or a multiple of four cycles more, before a conversion's first edge
 TIME_STEP = 200e-9
-RESET_RELEASE = 1.1e-6
-DRIFT_RELEASE = 7.9e-6
+RESET_RELEASE = 0.6e-6
+DRIFT_RELEASE = 6.6e-6
 START_RISE = 8.0e-6
 FIRST_EDGE = 8.25e-6
 SOURCE_OHMS = 1000.0
@@ -67,7 +69,7 @@ def reset_points(reset, release=RESET_RELEASE):
     if reset:
         cycle, conversion = reset
         fall = conversion_start(0) + (cycle + 0.3) * CLOCK_PERIOD
-        rise = conversion_start(conversion) - 0.2 * CLOCK_PERIOD
+        rise = conversion_start(conversion) - 3.3 * CLOCK_PERIOD
         points += [(fall, 1.2), (fall + 2e-9, 0.0), (rise, 0.0), (rise + 2e-9, 1.2)]
     return " ".join(f"{time:.9g} {value:g}" for time, value in points)
 
