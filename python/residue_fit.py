@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 STEP_V = 0.2
+LSB_V = 0.8 / 512
 LOWEST_SEGMENT = -4
 HIGHEST_SEGMENT = 4
 
@@ -26,7 +27,7 @@ def read_table(path):
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("#"):
             continue
         if len(fields) != 3:
             raise FitError(f"{path}:{number}: expected 'k v r', got {line.strip()!r}")
@@ -69,13 +70,31 @@ def fit(rows):
     return solution[0], offsets, residual
 
 
+def segment_name(segment):
+    if segment < 0:
+        return f"m{-segment}"
+    if segment > 0:
+        return f"p{segment}"
+    return "0"
+
+
+def dac_levels(gain, offsets):
+    # levels against the mean offset, so that an OTA offset, which moves every
+    # segment alike, reads zero; positive is a level above its ideal value
+    common = np.mean(list(offsets.values()))
+    return {segment: -(offset - common) / gain / LSB_V for segment, offset in offsets.items()}
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: residue_fit.py FILE", file=sys.stderr)
         return 2
     try:
         rows = read_table(argv[1])
-        gain, _, residual = fit(rows)
+        gain, offsets, residual = fit(rows)
+        if not gain > 0:
+            raise FitError(f"fitted gain {gain:.6g} is not positive")
+        levels = dac_levels(gain, offsets)
     except FitError as error:
         print(f"residue_fit: {error}", file=sys.stderr)
         return 1
@@ -83,6 +102,9 @@ def main(argv):
     print(f"gain = {gain:.6f}")
     print(f"error_mv = {np.max(np.abs(residual)) * 1e3:.6g}")
     print(f"max_residue_v = {max(abs(r) for _, _, r in rows):.6g}")
+    print(f"dac_level_lsb = {max(abs(level) for level in levels.values()):.6g}")
+    for segment, level in levels.items():
+        print(f"dac_level_k_{segment_name(segment)}_lsb = {level:.6g}")
     return 0
 
 
