@@ -2,11 +2,14 @@
 
 .include $ROOT/spice/ra_core.spice
 
-* the charge tolerance is raised tenfold, which halves the run time and moved the
-* residues of a three-point run at typical by less than 10 uV
-.option chgtol=1e-13
+* integration chosen by measurement against gear at reltol 1e-4 with 50 ns steps:
+* every switch edge is a breakpoint and costs about 20 time points, so the longest
+* step may reach 1 us in the quiet part of a cycle, and reltol 5e-4 saves a fifth
+* of the newton iterations; the charge tolerance is ten times the default
+.option method=gear reltol=5e-4 chgtol=1e-13
 
 .param cycle=0.5u
+.param edge=0.2n
 .param period=20u
 .csparam points=45
 .csparam cycle=0.5u
@@ -58,42 +61,42 @@ cwire_vcmc vcmc 0 40f
 * differential input staircase, changed while the bottom plates are open
 * the end segments step by 25 mV so that each keeps five points within 0.8 V
 vstair stair 0 pwl(0 -0.8
-+ 19u -0.8 19.01u -0.775
-+ 39u -0.775 39.01u -0.75
-+ 59u -0.75 59.01u -0.725
-+ 79u -0.725 79.01u -0.7
-+ 119u -0.7 119.01u -0.65
-+ 139u -0.65 139.01u -0.6
-+ 159u -0.6 159.01u -0.55
-+ 179u -0.55 179.01u -0.5
-+ 219u -0.5 219.01u -0.45
-+ 239u -0.45 239.01u -0.4
-+ 259u -0.4 259.01u -0.35
-+ 279u -0.35 279.01u -0.3
-+ 319u -0.3 319.01u -0.25
-+ 339u -0.25 339.01u -0.2
-+ 359u -0.2 359.01u -0.15
-+ 379u -0.15 379.01u -0.1
-+ 419u -0.1 419.01u -0.05
-+ 439u -0.05 439.01u 0
-+ 459u 0 459.01u 0.05
-+ 479u 0.05 479.01u 0.1
-+ 519u 0.1 519.01u 0.15
-+ 539u 0.15 539.01u 0.2
-+ 559u 0.2 559.01u 0.25
-+ 579u 0.25 579.01u 0.3
-+ 619u 0.3 619.01u 0.35
-+ 639u 0.35 639.01u 0.4
-+ 659u 0.4 659.01u 0.45
-+ 679u 0.45 679.01u 0.5
-+ 719u 0.5 719.01u 0.55
-+ 739u 0.55 739.01u 0.6
-+ 759u 0.6 759.01u 0.65
-+ 779u 0.65 779.01u 0.7
-+ 819u 0.7 819.01u 0.725
-+ 839u 0.725 839.01u 0.75
-+ 859u 0.75 859.01u 0.775
-+ 879u 0.775 879.01u 0.8)
++ 19u -0.8 {19u+edge} -0.775
++ 39u -0.775 {39u+edge} -0.75
++ 59u -0.75 {59u+edge} -0.725
++ 79u -0.725 {79u+edge} -0.7
++ 119u -0.7 {119u+edge} -0.65
++ 139u -0.65 {139u+edge} -0.6
++ 159u -0.6 {159u+edge} -0.55
++ 179u -0.55 {179u+edge} -0.5
++ 219u -0.5 {219u+edge} -0.45
++ 239u -0.45 {239u+edge} -0.4
++ 259u -0.4 {259u+edge} -0.35
++ 279u -0.35 {279u+edge} -0.3
++ 319u -0.3 {319u+edge} -0.25
++ 339u -0.25 {339u+edge} -0.2
++ 359u -0.2 {359u+edge} -0.15
++ 379u -0.15 {379u+edge} -0.1
++ 419u -0.1 {419u+edge} -0.05
++ 439u -0.05 {439u+edge} 0
++ 459u 0 {459u+edge} 0.05
++ 479u 0.05 {479u+edge} 0.1
++ 519u 0.1 {519u+edge} 0.15
++ 539u 0.15 {539u+edge} 0.2
++ 559u 0.2 {559u+edge} 0.25
++ 579u 0.25 {579u+edge} 0.3
++ 619u 0.3 {619u+edge} 0.35
++ 639u 0.35 {639u+edge} 0.4
++ 659u 0.4 {659u+edge} 0.45
++ 679u 0.45 {679u+edge} 0.5
++ 719u 0.5 {719u+edge} 0.55
++ 739u 0.55 {739u+edge} 0.6
++ 759u 0.6 {759u+edge} 0.65
++ 779u 0.65 {779u+edge} 0.7
++ 819u 0.7 {819u+edge} 0.725
++ 839u 0.725 {839u+edge} 0.75
++ 859u 0.75 {859u+edge} 0.775
++ 879u 0.775 {879u+edge} 0.8)
 
 * input sources, 1 kOhm a side
 evinp sourcep vcm stair 0 0.5
@@ -101,42 +104,53 @@ evinn sourcen vcm stair 0 -0.5
 rinp sourcep vinp 1k
 rinn sourcen vinn 1k
 
-* one point takes 40 cycles. bank a samples in cycles 0 to 11 and its bottom plates
+* one point takes 40 cycles and the sources start in cycle 0, the state that the
+* operating point solves. bank a samples in cycles 0 to 11 and its bottom plates
 * open after 12. bank b is cleared in 1 to 3 and holds the ota at k = 0 in 5 to 14.
 * bank a amplifies in 16 to 38, while bank b tracks the output in 16 to 36 with its
 * bottom plates on the output in 17 to 37.
-va_top a_top_in 0 pulse(0 {vdd} 0 0.2n 0.2n {12*cycle-0.2n} {period})
-va_in a_in_in 0 pulse(0 {vdd} 0 0.2n 0.2n {13*cycle-0.2n} {period})
-va_amp a_amp_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-vb_clear b_top_in b_track_in pulse(0 {vdd} {cycle} 0.2n 0.2n {3*cycle-0.2n} {period})
-vb_track b_track_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {21*cycle-0.2n} {period})
-vb_out b_out_in 0 pulse(0 {vdd} {17*cycle} 0.2n 0.2n {21*cycle-0.2n} {period})
-vb_hold b_hold_in 0 pulse(0 {vdd} {5*cycle} 0.2n 0.2n {10*cycle-0.2n} {period})
-vb_idle b_idle_in 0 pulse(0 {vdd} 0 0.2n 0.2n {15*cycle-0.2n} {period})
+va_top a_top_in 0 pulse({vdd} 0 {12*cycle} {edge} {edge} {28*cycle-edge} {period})
+va_in a_in_in 0 pulse({vdd} 0 {13*cycle} {edge} {edge} {27*cycle-edge} {period})
+va_amp a_amp_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period})
+vb_clear b_top_in b_track_in pulse(0 {vdd} {cycle} {edge} {edge} {3*cycle-edge} {period})
+vb_track b_track_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {21*cycle-edge} {period})
+vb_out b_out_in 0 pulse(0 {vdd} {17*cycle} {edge} {edge} {21*cycle-edge} {period})
+vb_hold b_hold_in 0 pulse(0 {vdd} {5*cycle} {edge} {edge} {10*cycle-edge} {period})
+vb_idle b_idle_in 0 pulse({vdd} 0 {15*cycle} {edge} {edge} {25*cycle-edge} {period})
 voff off_in 0 0
 
-* cmfb refresh, one cycle each in four
-vcmfb_p1 cmfb_p1_in 0 pulse(0 {vdd} 0 0.2n 0.2n {cycle-0.2n} {4*cycle})
-vcmfb_p2 cmfb_p2_in 0 pulse(0 {vdd} {2*cycle} 0.2n 0.2n {cycle-0.2n} {4*cycle})
+* cmfb refresh of the sequencer: p1 in every fourth cycle from 0, p2 two cycles
+* later but never in the four cycles before a top-plate opening, so not in 10 or 34
+vcmfb_p1 cmfb_p1_in 0 pulse({vdd} 0 {cycle} {edge} {edge} {3*cycle-edge} {4*cycle})
+vcmfb_p2 cmfb_p2_in 0 pwl(0 0
++ {2*cycle} 0 {2*cycle+edge} {vdd} {3*cycle} {vdd} {3*cycle+edge} 0
++ {6*cycle} 0 {6*cycle+edge} {vdd} {7*cycle} {vdd} {7*cycle+edge} 0
++ {14*cycle} 0 {14*cycle+edge} {vdd} {15*cycle} {vdd} {15*cycle+edge} 0
++ {18*cycle} 0 {18*cycle+edge} {vdd} {19*cycle} {vdd} {19*cycle+edge} 0
++ {22*cycle} 0 {22*cycle+edge} {vdd} {23*cycle} {vdd} {23*cycle+edge} 0
++ {26*cycle} 0 {26*cycle+edge} {vdd} {27*cycle} {vdd} {27*cycle+edge} 0
++ {30*cycle} 0 {30*cycle+edge} {vdd} {31*cycle} {vdd} {31*cycle+edge} 0
++ {38*cycle} 0 {38*cycle+edge} {vdd} {39*cycle} {vdd} {39*cycle+edge} 0
++ {period} 0) r=0
 
 * forced step code, segments k = -4 to 4 in turn, five points each
 * unit j is on vrefp from point 5 (j + 1) on and on vrefn before
-va_dacp0 a_dacp0_in 0 pulse(0 {vdd} {5*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-va_dacp1 a_dacp1_in 0 pulse(0 {vdd} {10*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-va_dacp2 a_dacp2_in 0 pulse(0 {vdd} {15*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-va_dacp3 a_dacp3_in 0 pulse(0 {vdd} {20*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-va_dacp4 a_dacp4_in 0 pulse(0 {vdd} {25*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-va_dacp5 a_dacp5_in 0 pulse(0 {vdd} {30*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-va_dacp6 a_dacp6_in 0 pulse(0 {vdd} {35*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-va_dacp7 a_dacp7_in 0 pulse(0 {vdd} {40*period+16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period})
-va_dacn0 a_dacn0_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 5)
-va_dacn1 a_dacn1_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 10)
-va_dacn2 a_dacn2_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 15)
-va_dacn3 a_dacn3_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 20)
-va_dacn4 a_dacn4_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 25)
-va_dacn5 a_dacn5_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 30)
-va_dacn6 a_dacn6_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 35)
-va_dacn7 a_dacn7_in 0 pulse(0 {vdd} {16*cycle} 0.2n 0.2n {23*cycle-0.2n} {period} 40)
+va_dacp0 a_dacp0_in 0 pulse(0 {vdd} {5*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp1 a_dacp1_in 0 pulse(0 {vdd} {10*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp2 a_dacp2_in 0 pulse(0 {vdd} {15*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp3 a_dacp3_in 0 pulse(0 {vdd} {20*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp4 a_dacp4_in 0 pulse(0 {vdd} {25*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp5 a_dacp5_in 0 pulse(0 {vdd} {30*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp6 a_dacp6_in 0 pulse(0 {vdd} {35*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp7 a_dacp7_in 0 pulse(0 {vdd} {40*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacn0 a_dacn0_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 5)
+va_dacn1 a_dacn1_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 10)
+va_dacn2 a_dacn2_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 15)
+va_dacn3 a_dacn3_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 20)
+va_dacn4 a_dacn4_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 25)
+va_dacn5 a_dacn5_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 30)
+va_dacn6 a_dacn6_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 35)
+va_dacn7 a_dacn7_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 40)
 
 * enable drivers
 ra_top a_top_in a_top_a 1k
@@ -216,18 +230,42 @@ xbuf_b_dacn1 b_dacn1 b_dacn1_a vdd 0 sg13g2_buf_1
 xbuf_b_dacn2 b_dacn2 b_dacn2_a vdd 0 sg13g2_buf_1
 xbuf_b_dacn3 b_dacn3 b_dacn3_a vdd 0 sg13g2_buf_1
 
+* operating point ties, which carry current only while time is zero. every node
+* that the cycle-0 switches leave floating starts where the idle converter keeps it,
+* so the operating point needs no transient start and no node starts unsettled.
+* bank b as cleared
+bop_btopp xcore.xbankb.topp 0 i = time > 0 ? 0 : 1u*(v(xcore.xbankb.topp)-v(vcmi))
+bop_btopn xcore.xbankb.topn 0 i = time > 0 ? 0 : 1u*(v(xcore.xbankb.topn)-v(vcmi))
+bop_bfbp xcore.xbankb.fbp 0 i = time > 0 ? 0 : 1u*(v(xcore.xbankb.fbp)-v(vcm))
+bop_bfbn xcore.xbankb.fbn 0 i = time > 0 ? 0 : 1u*(v(xcore.xbankb.fbn)-v(vcm))
+
+* summing nodes as bank b holds them in idle, a feedback factor of 0.2
+bop_sump xcore.sump 0 i = time > 0 ? 0 : 1u*(v(xcore.sump)-v(vcmi)-0.2*(v(outp)-v(vcm)))
+bop_sumn xcore.sumn 0 i = time > 0 ? 0 : 1u*(v(xcore.sumn)-v(vcmi)-0.2*(v(outn)-v(vcm)))
+
+* cmfb sense capacitors at the charge that a refresh no longer changes
+bop_cmc xcore.cmc 0 i = time > 0 ? 0 : 1u*(v(xcore.cmc)-v(vbn)-(v(outp)+v(outn))/2+v(vcm))
+
 .control
 set num_threads=1
 save outp outn stair a_dacp0 a_dacp1 a_dacp2 a_dacp3 a_dacp4 a_dacp5 a_dacp6 a_dacp7
 let finish = points*period
-tran 50n $&finish
+tran 50n $&finish 0 1u
 let output = v(outp)-v(outn)
 
-* residue 10 us after bank a connects, just ahead of the clock edge
+* residue at the edge that starts cycle 37, where bank b's top plates open.
+* a transient that stopped early leaves no table, because a failed measure
+* would repeat the last residue.
 shell rm -f residue.txt
-let point = 0
+let reached = time[length(time)-1]
+if reached < finish - cycle
+  echo "residue: transient stopped at $&reached s"
+  let point = points
+else
+  let point = 0
+end
 while point < points
-  let moment = point*period + 36*cycle - 10n
+  let moment = point*period + 37*cycle
   meas tran input find v(stair) at=$&moment
   meas tran residue find output at=$&moment
   let code = -4
