@@ -58,7 +58,8 @@ cwire_outp outp 0 120f
 cwire_outn outn 0 120f
 cwire_vcmc vcmc 0 40f
 
-* differential input staircase, changed while the bottom plates are open
+* differential input staircase, changed on the edges of cycle 38, while the input
+* switches are open
 * the end segments step by 25 mV so that each keeps five points within 0.8 V
 vstair stair 0 pwl(0 -0.8
 + 19u -0.8 {19u+edge} -0.775
