@@ -7,7 +7,7 @@ STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv
 
-.PHONY: all netlists logic unit rtl-tests gates-check test convert clean
+.PHONY: all netlists layout logic unit rtl-tests gates-check test convert clean
 
 all: netlists logic convert
 
@@ -17,6 +17,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ra_core.gds
+
+build/layout/ra_core.gds: layout/ra_core.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ra_core.tcl > build/layout/ra_core.log 2>&1 || { tail build/layout/ra_core.log; exit 1; }
+	@test -s $@ || { echo "no GDS in $@"; exit 1; }
 
 # control logic: synthesis, gate-level and register-transfer co-simulation builds
 logic: build/synth/asscyc10_ctrl.v build/cosim/asscyc10_gates.vvp build/cosim/asscyc10_rtl.vvp
