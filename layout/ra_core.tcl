@@ -18,7 +18,22 @@ proc tag {name layer x0 y0 x1 y1} {
 
 proc place {cell x y} {
     box position ${x}um ${y}um
-    getcell $cell child ll
+    getcell $cell child 0 0
+}
+
+# one generated cell for each device size, copied where it is used
+proc device {kind w l x y} {
+    global devices
+    set key $kind/$w/$l
+    if {![info exists devices($key)]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$kind proto w $w l $l nf 1 botc 0 \
+            viagate 0 viasrc 0 viadrn 0
+        set devices($key) [instance list celldef proto]
+        select cell proto
+        delete
+    }
+    place $devices($key) $x $y
 }
 
 load ra_core
@@ -55,7 +70,7 @@ proc pair_of {column} {
 # units
 for {set c 0} {$c < $columns} {incr c} {
     for {set r 0} {$r < $rows} {incr r} {
-        place $unit [expr {$c * $pitch_x - $half}] [expr {$r * $pitch_y - $half}]
+        place $unit [expr {$c * $pitch_x}] [expr {$r * $pitch_y}]
     }
 }
 
@@ -120,8 +135,7 @@ for {set column 0} {$column < 8} {incr column} {
         rect via4 [expr {$xt - 0.3}] [expr {min($via_a, $via_b)}] [expr {$xt + 0.3}] [expr {max($via_a, $via_b)}]
         rect via3 [expr {$xt - 0.3}] [expr {min($via_c, $via_d)}] [expr {$xt + 0.3}] [expr {max($via_c, $via_d)}]
         if {$row == 2} {
-            set end [expr {$plane_top + 4.0}]
-            set name fb[string index $side 0][string index $side 1]
+            set end [expr {$y_last + $half + 2.0 + $pair * 1.5 + 0.25}]
         } else {
             set end $y_exit
             set index [expr {($row < 2 ? $row : $row - 1) + ($column < 4 ? 0 : 4)}]
@@ -137,7 +151,8 @@ for {set column 0} {$column < 8} {incr column} {
 # top plates: a TopMetal1 strap along each column, TopMetal2 legs over the
 # dummy row to nested bars, and a TopMetal1 tap from each bar to the switches
 set bar_base [expr {$y_last + $half + 4.0}]
-set tap_end [expr {$bar_base + 20.0}]
+set south [expr {$plane_top + 2.5}]
+set tap_end [expr {$south - 0.5}]
 for {set pair 0} {$pair < 4} {incr pair} {
     set bar [expr {$bar_base + $pair * 5.0}]
     set xl [expr {(4 - $pair) * $pitch_x}]
@@ -152,6 +167,187 @@ for {set pair 0} {$pair < 4} {incr pair} {
     rect via6 [expr {$xt - $strap}] [expr {$bar - $strap}] [expr {$xt + $strap}] [expr {$bar + $strap}]
     rect m6 [expr {$xt - $strap}] [expr {$bar - $strap}] [expr {$xt + $strap}] $tap_end
 }
+
+# feedback plates: metal3 bars under the shield, nested as the top-plate bars,
+# and a metal2 tap from each bar up to its switches
+set feedback_tap {-20.8 -32.3 20.2 34.2}
+for {set pair 0} {$pair < 4} {incr pair} {
+    set bar [expr {$y_last + $half + 2.0 + $pair * 1.5}]
+    set xl [expr {(4 - $pair) * $pitch_x + $track(2)}]
+    set xr [expr {(5 + $pair) * $pitch_x + $track(2)}]
+    set xt [expr {$x_mid + [lindex $feedback_tap $pair]}]
+    rect m3 [expr {min($xl, $xt) - 0.25}] [expr {$bar - 0.25}] [expr {max($xr, $xt) + 0.25}] [expr {$bar + 0.25}]
+    rect via2 [expr {$xt - 0.15}] [expr {$bar - 0.15}] [expr {$xt + 0.15}] [expr {$bar + 0.15}]
+    rect m2 [expr {$xt - 0.2}] [expr {$bar - 0.25}] [expr {$xt + 0.2}] [expr {$south + 0.25}]
+    rect via2 [expr {$xt - 0.15}] [expr {$south - 0.15}] [expr {$xt + 0.15}] [expr {$south + 0.15}]
+}
+
+# top-plate taps down to metal3 at the switch row
+for {set pair 0} {$pair < 4} {incr pair} {
+    set xt [expr {$x_mid + [lindex $tap_offset $pair]}]
+    rect via5 [expr {$xt - 0.7}] [expr {$south - 2.7}] [expr {$xt + 0.7}] [expr {$south - 1.3}]
+    rect m5 [expr {$xt - 0.8}] [expr {$south - 2.8}] [expr {$xt + 0.8}] [expr {$south - 0.5}]
+    rect via4 [expr {$xt - 0.15}] [expr {$south - 1.0}] [expr {$xt + 0.15}] [expr {$south - 0.7}]
+    rect m4 [expr {$xt - 0.4}] [expr {$south - 1.3}] [expr {$xt + 0.4}] [expr {$south + 0.4}]
+    rect via3 [expr {$xt - 0.15}] [expr {$south - 0.15}] [expr {$xt + 0.15}] [expr {$south + 0.15}]
+}
+
+# switch row: bank a to the left of the centre, bank b mirrored to the right
+set row_y [expr {$south + 3.2}]
+set rail_vss [expr {$row_y - 2.6}]
+set rail_vdd [expr {$row_y + 2.6}]
+set gate_base [expr {$row_y + 3.6}]
+set bus_base [expr {$row_y + 10.0}]
+set reach 66.0
+set gates {top sum fb rst fbb rstb}
+set buses {fbb rstb vcm outn outp vcmi sumn sump}
+array set bus_track {fbb 0 rstb 1 vcm 2 outn 3 outp 4 vcmi 5 sumn 6 sump 7}
+array set gate_track {top 0 sum 1 fb 2 rst 3 fbb 4 rstb 5}
+
+proc gate_y {name} {
+    global gate_base gate_track
+    expr {$gate_base + $gate_track($name)}
+}
+
+proc bus_y {name} {
+    global bus_base bus_track
+    expr {$bus_base + 1.2 * $bus_track($name)}
+}
+
+# device: kind, w, l, offset from the centre, drain, source, gate
+# (drain "top" and "fb" go down to the plate nets, "bulk" ties a source to the ring)
+set row {
+    nmos 0.5 0.3 1.5  top sum  sum
+    nmos 0.5 0.3 4.5  top vcmi top
+    nmos 2   0.3 14   fb  out  fb
+    pmos 2   0.3 18   fb  out  fbb
+    nmos 1   0.3 22   fb  vcm  rst
+    pmos 1   0.3 26   fb  vcm  rstb
+}
+set inverters {
+    nmos 0.5 0.13 46 fbb  bulk fb
+    pmos 1   0.13 50 fbb  bulk fb
+    nmos 0.5 0.13 54 rstb bulk rst
+    pmos 1   0.13 58 rstb bulk rst
+}
+
+foreach bank {a b} sign {-1 1} {
+    set placed {}
+    foreach side {p n} shift {0 1} {
+        foreach {kind w l offset drain source gate} $row {
+            if {$drain eq "top"} {
+                set offset [expr {$offset + 6.0 * $shift}]
+            } else {
+                set offset [expr {$offset + 16.0 * $shift}]
+            }
+            if {$source eq "sum"} {set source sum$side}
+            if {$source eq "out"} {set source out$side}
+            lappend placed $kind $w $l $offset $drain $source $gate $side
+        }
+    }
+    foreach {kind w l offset drain source gate} $inverters {
+        lappend placed $kind $w $l $offset $drain $source $gate -
+    }
+
+    foreach {kind w l offset drain source gate side} $placed {
+        set x [expr {$x_mid + $sign * $offset}]
+        device $kind $w $l $x $row_y
+        set pad [expr {$l < 0.2 ? 0.255 : 0.34}]
+        set contact [expr {$row_y + $w / 2.0 + 0.125}]
+
+        # bulk: a substrate tap under the ground rail, an n-well tap under the supply rail
+        if {$kind eq "pmos"} {
+            rect nwell [expr {$x - 1.2}] [expr {$row_y - $w / 2.0 - 0.6}] [expr {$x + 1.2}] [expr {$rail_vdd + 0.6}]
+            rect nsubdiff [expr {$x - 0.9}] [expr {$rail_vdd - 0.35}] [expr {$x + 0.9}] [expr {$rail_vdd + 0.35}]
+            rect nsubdiffcont [expr {$x - 0.6}] [expr {$rail_vdd - 0.15}] [expr {$x + 0.6}] [expr {$rail_vdd + 0.15}]
+        }
+
+        # gate up to its bank's metal1 line
+        set gy [gate_y $gate]
+        rect m1 [expr {$x - 0.13}] [expr {$contact - 0.08}] [expr {$x + 0.13}] [expr {$contact + 0.45}]
+        rect m1 [expr {$x - 0.15}] [expr {$contact + 0.15}] [expr {$x + 0.15}] [expr {$contact + 0.45}]
+        rect via1 [expr {$x - 0.1}] [expr {$contact + 0.2}] [expr {$x + 0.1}] [expr {$contact + 0.4}]
+        rect m2 [expr {$x - 0.15}] [expr {$contact + 0.15}] [expr {$x + 0.15}] [expr {$gy + 0.2}]
+        rect via1 [expr {$x - 0.1}] [expr {$gy - 0.15}] [expr {$x + 0.1}] [expr {$gy + 0.15}]
+
+        # drain and source contacts down to metal2 and over to metal3
+        foreach terminal [list $drain $source] xc [list [expr {$x - $pad}] [expr {$x + $pad}]] {
+            if {$terminal eq "bulk"} {
+                set rail [expr {$kind eq "nmos" ? $rail_vss : $rail_vdd}]
+                rect m1 $xc [expr {$row_y - 0.1}] [expr {$x + 0.8}] [expr {$row_y + 0.1}]
+                rect m1 [expr {$x + 0.6}] [expr {min($rail, $row_y)}] [expr {$x + 0.8}] [expr {max($rail, $row_y)}]
+                continue
+            }
+            rect via1 [expr {$xc - 0.1}] [expr {$row_y - 0.175}] [expr {$xc + 0.1}] [expr {$row_y + 0.025}]
+            rect m2 [expr {$xc - 0.15}] [expr {$row_y - 0.75}] [expr {$xc + 0.15}] [expr {$row_y + 0.025}]
+            rect via2 [expr {$xc - 0.1}] [expr {$row_y - 0.7}] [expr {$xc + 0.1}] [expr {$row_y - 0.45}]
+            if {$terminal eq "top" || $terminal eq "fb"} {
+                rect m3 [expr {$xc - 0.1}] [expr {$south - 0.25}] [expr {$xc + 0.1}] [expr {$row_y - 0.4}]
+            } else {
+                set by [bus_y $terminal]
+                rect m3 [expr {$xc - 0.1}] [expr {$row_y - 0.75}] [expr {$xc + 0.1}] [expr {$by + 0.25}]
+                rect via3 [expr {$xc - 0.1}] [expr {$by - 0.15}] [expr {$xc + 0.1}] [expr {$by + 0.15}]
+            }
+        }
+    }
+
+    # plate lines at the south edge of the row
+    foreach side {p n} shift {0 1} {
+        set x0 [expr {$x_mid + $sign * (1.5 + 6.0 * $shift - 0.34)}]
+        set x1 [expr {$x_mid + $sign * (4.5 + 6.0 * $shift - 0.34)}]
+        set xt [expr {$x_mid + $sign * (3.0 + 6.0 * $shift)}]
+        rect m3 [expr {min($x0, $x1, $xt) - 0.3}] [expr {$south - 0.3}] [expr {max($x0, $x1, $xt) + 0.3}] [expr {$south + 0.3}]
+        set x0 [expr {$x_mid + $sign * (14.0 + 16.0 * $shift - 0.34)}]
+        set x1 [expr {$x_mid + $sign * (26.0 + 16.0 * $shift - 0.34)}]
+        rect m3 [expr {min($x0, $x1) - 0.3}] [expr {$south - 0.3}] [expr {max($x0, $x1) + 0.3}] [expr {$south + 0.3}]
+    }
+
+    # gate lines of the bank, labelled at the outer end; inverted lines meet their buses there
+    set outer [expr {$x_mid + $sign * $reach}]
+    set inner [expr {$x_mid + $sign * 0.6}]
+    foreach gate $gates {
+        set gy [gate_y $gate]
+        rect m1 [expr {min($outer, $inner)}] [expr {$gy - 0.2}] [expr {max($outer, $inner)}] [expr {$gy + 0.2}]
+        if {$gate in {fbb rstb}} {
+            set by [bus_y $gate]
+            rect m4 [expr {min($outer, $inner)}] [expr {$by - 0.25}] [expr {max($outer, $inner)}] [expr {$by + 0.25}]
+            set xb [expr {$x_mid + $sign * ($reach - 1.0 - 1.5 * ($gate_track($gate) - 4))}]
+            rect via1 [expr {$xb - 0.1}] [expr {$gy - 0.15}] [expr {$xb + 0.1}] [expr {$gy + 0.15}]
+            rect m2 [expr {$xb - 0.15}] [expr {$gy - 0.2}] [expr {$xb + 0.15}] [expr {$gy + 0.7}]
+            rect via2 [expr {$xb - 0.1}] [expr {$gy + 0.35}] [expr {$xb + 0.1}] [expr {$gy + 0.6}]
+            rect m3 [expr {$xb - 0.15}] [expr {$gy + 0.3}] [expr {$xb + 0.15}] [expr {$by + 0.25}]
+            rect via3 [expr {$xb - 0.1}] [expr {$by - 0.15}] [expr {$xb + 0.1}] [expr {$by + 0.15}]
+        } else {
+            tag ${bank}_$gate m1 [expr {min($outer, $outer - $sign * 0.4)}] [expr {$gy - 0.2}] \
+                [expr {max($outer, $outer - $sign * 0.4)}] [expr {$gy + 0.2}]
+        }
+    }
+}
+
+# shared buses and rails
+set x0 [expr {$x_mid - $reach}]
+set x1 [expr {$x_mid + $reach}]
+foreach bus {vcm outn outp vcmi sumn sump} {
+    set by [bus_y $bus]
+    rect m4 $x0 [expr {$by - 0.25}] $x1 [expr {$by + 0.25}]
+}
+foreach bus {vcm outn outp vcmi} {
+    set by [bus_y $bus]
+    tag $bus m4 $x0 [expr {$by - 0.25}] [expr {$x0 + 0.5}] [expr {$by + 0.25}]
+}
+rect m1 $x0 [expr {$rail_vss - 0.2}] $x1 [expr {$rail_vss + 0.2}]
+rect psubdiff [expr {$x0 + 1.6}] [expr {$rail_vss - 0.35}] [expr {$x1 - 1.6}] [expr {$rail_vss + 0.35}]
+rect psubdiffcont [expr {$x0 + 2.0}] [expr {$rail_vss - 0.15}] [expr {$x1 - 2.0}] [expr {$rail_vss + 0.15}]
+rect m1 $x0 [expr {$rail_vdd - 0.2}] $x1 [expr {$rail_vdd + 0.2}]
+tag vdd m1 $x0 [expr {$rail_vdd - 0.2}] [expr {$x0 + 0.5}] [expr {$rail_vdd + 0.2}]
+
+# metal1 ground rail to the shield
+set xg [expr {$x0 + 1.0}]
+rect via1 [expr {$xg - 0.1}] [expr {$rail_vss - 0.15}] [expr {$xg + 0.1}] [expr {$rail_vss + 0.15}]
+rect m2 [expr {$xg - 0.15}] [expr {$rail_vss - 0.7}] [expr {$xg + 0.15}] [expr {$rail_vss + 0.2}]
+rect via2 [expr {$xg - 0.1}] [expr {$rail_vss - 0.6}] [expr {$xg + 0.1}] [expr {$rail_vss - 0.35}]
+rect m3 [expr {$xg - 0.15}] [expr {$plane_top - 0.5}] [expr {$xg + 0.15}] [expr {$rail_vss - 0.3}]
+rect via3 [expr {$xg - 0.1}] [expr {$plane_top - 0.4}] [expr {$xg + 0.1}] [expr {$plane_top - 0.15}]
 
 tag vss m4 -10.0 -8.0 -9.0 -7.0
 
