@@ -7,7 +7,7 @@ STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv
 
-.PHONY: all netlists layout logic unit rtl-tests gates-check test convert clean
+.PHONY: all netlists layout lvs-netlist logic unit rtl-tests gates-check test convert clean
 
 all: netlists logic convert
 
@@ -26,6 +26,14 @@ build/layout/ra_core.gds: layout/ra_core.tcl
 	@mkdir -p build/layout; rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ra_core.tcl > build/layout/ra_core.log 2>&1 || { tail build/layout/ra_core.log; exit 1; }
 	@test -s $@ || { echo "no GDS in $@"; exit 1; }
+
+# netlist of the drawn core for LVS: the design netlists less their wiring estimates
+# (capacitors named cwire), which the layout replaces
+lvs-netlist: build/lvs/ra_core.spice
+
+build/lvs/ra_core.spice: spice/ra_core.spice build/xschem/ota.spice build/xschem/cmfb.spice build/xschem/cap_bank.spice
+	@mkdir -p build/lvs
+	grep -hiv '^cwire' $^ > $@
 
 # control logic: synthesis, gate-level and register-transfer co-simulation builds
 logic: build/synth/asscyc10_ctrl.v build/cosim/asscyc10_gates.vvp build/cosim/asscyc10_rtl.vvp

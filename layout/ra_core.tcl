@@ -293,12 +293,12 @@ foreach bank {a b} sign {-1 1} {
 
     # plate lines at the south edge of the row
     foreach side {p n} shift {0 1} {
-        set x0 [expr {$x_mid + $sign * (1.5 + 6.0 * $shift - 0.34)}]
-        set x1 [expr {$x_mid + $sign * (4.5 + 6.0 * $shift - 0.34)}]
+        set x0 [expr {$x_mid + $sign * (1.5 + 6.0 * $shift) - 0.34}]
+        set x1 [expr {$x_mid + $sign * (4.5 + 6.0 * $shift) - 0.34}]
         set xt [expr {$x_mid + $sign * (3.0 + 6.0 * $shift)}]
         rect m3 [expr {min($x0, $x1, $xt) - 0.3}] [expr {$south - 0.3}] [expr {max($x0, $x1, $xt) + 0.3}] [expr {$south + 0.3}]
-        set x0 [expr {$x_mid + $sign * (14.0 + 16.0 * $shift - 0.34)}]
-        set x1 [expr {$x_mid + $sign * (26.0 + 16.0 * $shift - 0.34)}]
+        set x0 [expr {$x_mid + $sign * (14.0 + 16.0 * $shift) - 0.34}]
+        set x1 [expr {$x_mid + $sign * (26.0 + 16.0 * $shift) - 0.34}]
         rect m3 [expr {min($x0, $x1) - 0.3}] [expr {$south - 0.3}] [expr {max($x0, $x1) + 0.3}] [expr {$south + 0.3}]
     }
 
@@ -348,6 +348,229 @@ rect m2 [expr {$xg - 0.15}] [expr {$rail_vss - 0.7}] [expr {$xg + 0.15}] [expr {
 rect via2 [expr {$xg - 0.1}] [expr {$rail_vss - 0.6}] [expr {$xg + 0.1}] [expr {$rail_vss - 0.35}]
 rect m3 [expr {$xg - 0.15}] [expr {$plane_top - 0.5}] [expr {$xg + 0.15}] [expr {$rail_vss - 0.3}]
 rect via3 [expr {$xg - 0.1}] [expr {$plane_top - 0.4}] [expr {$xg + 0.1}] [expr {$plane_top - 0.15}]
+
+# amplifier: rows of single-finger devices above the switches; every net has a
+# vertical metal3 trunk, in the left field or, for the clocks of the CMFB, the right
+# one, and each row reaches its trunks on metal2 bars (sources and drains below
+# the row, gates above)
+set left_field {vss vdd cmc sump sumn outp outn vcm vbp vbpc vbnc vbn tail foldp foldn srcp srcn ap an bp bn}
+set right_field {p1b p2b cmfb_p1 cmfb_p2}
+set field_x -6.0
+set rows_x 14.0
+foreach net $left_field {
+    set trunk_x($net) $field_x
+    set field_x [expr {$field_x + 0.8}]
+}
+set field_x [expr {$rows_x + 40.0}]
+foreach net $right_field {
+    set trunk_x($net) $field_x
+    set field_x [expr {$field_x + 0.8}]
+}
+
+proc trunk_reach {net y} {
+    global trunk_low trunk_high
+    if {![info exists trunk_low($net)] || $y < $trunk_low($net)} {set trunk_low($net) $y}
+    if {![info exists trunk_high($net)] || $y > $trunk_high($net)} {set trunk_high($net) $y}
+}
+
+# a metal2 bar from a trunk to the farthest of the given points
+proc bar {net y xs} {
+    global trunk_x
+    set xt $trunk_x($net)
+    set xs [concat $xs $xt]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    rect via2 [expr {$xt - 0.1}] [expr {$y - 0.1}] [expr {$xt + 0.1}] [expr {$y + 0.1}]
+    trunk_reach $net $y
+}
+
+# one row: fingers are {kind w l drain source gate}; returns the row's top edge
+proc row {base fingers} {
+    global rows_x
+    set wmax 0
+    set below {}
+    set above {}
+    foreach finger $fingers {
+        lassign $finger kind w l drain source gate
+        set wmax [expr {max($wmax, $w)}]
+        foreach net [list $drain $source] {if {$net ni $below} {lappend below $net}}
+        if {$gate ni $above} {lappend above $gate}
+    }
+    set y [expr {$base + $wmax / 2.0 + 1.0 + 0.7 * [llength $below]}]
+    foreach net $below {set points($net) {}}
+    foreach net $above {set points($net) {}}
+
+    set x $rows_x
+    foreach finger $fingers {
+        lassign $finger kind w l drain source gate
+        set x [expr {$x + $l / 2.0 + 0.7}]
+        device $kind $w $l $x $y
+        set reach [expr {$l / 2.0 + 0.19}]
+        foreach net [list $drain $source] xc [list [expr {$x - $reach}] [expr {$x + $reach}]] {
+            set by [expr {$y - $wmax / 2.0 - 0.9 - 0.7 * [lsearch $below $net]}]
+            rect m1 [expr {$xc - 0.13}] [expr {$by - 0.2}] [expr {$xc + 0.13}] [expr {$y - 0.1}]
+            rect via1 [expr {$xc - 0.1}] [expr {$by - 0.1}] [expr {$xc + 0.1}] [expr {$by + 0.1}]
+            lappend points($net) $xc
+        }
+        set gy [expr {$y + $wmax / 2.0 + 0.9 + 0.7 * [lsearch $above $gate]}]
+        set contact [expr {$y + $w / 2.0 + 0.125}]
+        rect m1 [expr {$x - 0.13}] [expr {$contact - 0.08}] [expr {$x + 0.13}] [expr {$gy + 0.2}]
+        rect via1 [expr {$x - 0.1}] [expr {$gy - 0.1}] [expr {$x + 0.1}] [expr {$gy + 0.1}]
+        lappend points($gate) $x
+        set x [expr {$x + $l / 2.0 + 0.7}]
+    }
+
+    foreach net $below {
+        bar $net [expr {$y - $wmax / 2.0 - 0.9 - 0.7 * [lsearch $below $net]}] $points($net)
+    }
+    foreach net $above {
+        bar $net [expr {$y + $wmax / 2.0 + 0.9 + 0.7 * [lsearch $above $net]}] $points($net)
+    }
+
+    # body tap along the top of the row
+    set tap [expr {$y + $wmax / 2.0 + 1.6 + 0.7 * [llength $above]}]
+    set x0 [expr {$rows_x - 0.5}]
+    set x1 [expr {$x + 0.5}]
+    if {[lindex $fingers 0 0] eq "pmos"} {
+        rect nwell [expr {$x0 - 1.0}] [expr {$y - $wmax / 2.0 - 0.8}] [expr {$x1 + 1.0}] [expr {$tap + 0.8}]
+        rect nsubdiff $x0 [expr {$tap - 0.35}] $x1 [expr {$tap + 0.35}]
+        rect nsubdiffcont [expr {$x0 + 0.4}] [expr {$tap - 0.15}] [expr {$x1 - 0.4}] [expr {$tap + 0.15}]
+        set body vdd
+    } else {
+        rect psubdiff $x0 [expr {$tap - 0.35}] $x1 [expr {$tap + 0.35}]
+        rect psubdiffcont [expr {$x0 + 0.4}] [expr {$tap - 0.15}] [expr {$x1 - 0.4}] [expr {$tap + 0.15}]
+        set body vss
+    }
+    rect via1 [expr {$x0 + 0.5}] [expr {$tap - 0.1}] [expr {$x0 + 0.7}] [expr {$tap + 0.1}]
+    bar $body $tap [expr {$x0 + 0.6}]
+    return [expr {$tap + 1.2}]
+}
+
+# fingers of a pair in common-centroid order over a number of rows
+proc pair_rows {first second count rows} {
+    set per_row [expr {2 * $count / $rows}]
+    set result {}
+    for {set j 0} {$j < $rows} {incr j} {
+        set line {}
+        for {set i 0} {$i < $per_row} {incr i} {
+            lappend line [expr {(($i + 2 * $j) % 4) in {0 3} ? $first : $second}]
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# ota devices: kind, finger width, length, fingers, drain, source, gate
+array set ota {
+    tail  {pmos 4.8 1   54 tail  vdd   vbp}
+    in_p  {pmos 6   1    4 foldn tail  sumn}
+    in_n  {pmos 6   1    4 foldp tail  sump}
+    src_p {pmos 4.8 1   13 srcp  vdd   vbp}
+    src_n {pmos 4.8 1   13 srcn  vdd   vbp}
+    pc_p  {pmos 2.4 0.5 13 outp  srcp  vbpc}
+    pc_n  {pmos 2.4 0.5 13 outn  srcn  vbpc}
+    nc_p  {nmos 2   8   13 outp  foldp vbnc}
+    nc_n  {nmos 2   8   13 outn  foldn vbnc}
+    sink_p {nmos 1.2 6  20 foldp vss   cmc}
+    sink_n {nmos 1.2 6  20 foldn vss   cmc}
+}
+
+proc finger {name} {
+    global ota
+    lassign $ota($name) kind w l count drain source gate
+    list $kind $w $l $drain $source $gate
+}
+
+set ota_rows [concat \
+    [pair_rows sink_p sink_n [lindex $ota(sink_p) 3] 2] \
+    [pair_rows nc_p nc_n [lindex $ota(nc_p) 3] 2] \
+    [pair_rows in_p in_n [lindex $ota(in_p) 3] 1] \
+    [pair_rows pc_p pc_n [lindex $ota(pc_p) 3] 1] \
+    [pair_rows src_p src_n [lindex $ota(src_p) 3] 1] \
+    [list [lrepeat [lindex $ota(tail) 3] tail]]]
+
+# cmfb devices, one row of each kind, with the sense-to-cmc switches first
+set cmfb_rows {
+    {
+        {nmos 0.3 0.3 bp cmc cmfb_p2} {nmos 0.3 0.3 bn cmc cmfb_p2}
+        {nmos 0.3 0.3 ap vcm cmfb_p1} {nmos 0.3 0.3 an vcm cmfb_p1}
+        {nmos 0.3 0.3 bp vbn cmfb_p1} {nmos 0.3 0.3 bn vbn cmfb_p1}
+        {nmos 0.3 0.3 ap outp cmfb_p2} {nmos 0.3 0.3 an outn cmfb_p2}
+        {nmos 0.3 0.13 p1b vss cmfb_p1} {nmos 0.3 0.13 p2b vss cmfb_p2}
+    }
+    {
+        {pmos 0.6 0.3 ap vcm p1b}     {pmos 0.6 0.3 an vcm p1b}
+        {pmos 0.6 0.3 ap outp p2b}    {pmos 0.6 0.3 an outn p2b}
+        {pmos 0.6 0.13 p1b vdd cmfb_p1} {pmos 0.6 0.13 p2b vdd cmfb_p2}
+    }
+}
+
+set base [expr {$bus_base + 1.2 * 7 + 3.0}]
+foreach line $ota_rows {
+    set fingers {}
+    foreach name $line {lappend fingers [finger $name]}
+    set base [row $base $fingers]
+}
+foreach fingers $cmfb_rows {
+    set base [row $base $fingers]
+}
+
+# cmfb capacitors left of the trunks: top plates and bottom plates reach their
+# trunks on metal4 stubs
+set caps {
+    12.9 -20.0 150.0 cmc outp
+    12.9 -20.0 170.0 cmc outn
+    6.45 -17.0 186.0 bp  ap
+    6.45 -17.0 198.0 bn  an
+}
+foreach {size cx cy plus minus} $caps {
+    set key cap/$size
+    if {![info exists devices($key)]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::cap_cmim proto w $size l $size
+        set devices($key) [instance list celldef proto]
+        select cell proto
+        delete
+    }
+    place $devices($key) $cx $cy
+    set h [expr {$size / 2.0}]
+    set xe [expr {$cx + $h}]
+    rect m6 $cx [expr {$cy - 1.0}] [expr {$xe + 3.4}] [expr {$cy + 1.0}]
+    rect m5 [expr {$xe + 1.4}] [expr {$cy - 1.0}] [expr {$xe + 4.4}] [expr {$cy + 1.0}]
+    rect via5 [expr {$xe + 1.6}] [expr {$cy - 0.7}] [expr {$xe + 3.0}] [expr {$cy + 0.7}]
+    rect via4 [expr {$xe + 3.8}] [expr {$cy - 0.15}] [expr {$xe + 4.1}] [expr {$cy + 0.15}]
+    set yb [expr {$cy + $h - 1.35}]
+    rect via4 [expr {$xe + 0.15}] [expr {$yb - 0.15}] [expr {$xe + 0.45}] [expr {$yb + 0.15}]
+    foreach net [list $plus $minus] x0 [list [expr {$xe + 3.55}] [expr {$xe - 0.1}]] y0 [list $cy $yb] {
+        set xt $trunk_x($net)
+        rect m4 $x0 [expr {$y0 - 0.3}] [expr {$xt + 0.3}] [expr {$y0 + 0.3}]
+        rect via3 [expr {$xt - 0.1}] [expr {$y0 - 0.1}] [expr {$xt + 0.1}] [expr {$y0 + 0.1}]
+        trunk_reach $net $y0
+    }
+}
+
+# trunks: summing nodes, outputs and vcm down to the switch buses, supplies to the rails
+foreach net {sump sumn outp outn vcm} {
+    set by [bus_y $net]
+    rect via3 [expr {$trunk_x($net) - 0.1}] [expr {$by - 0.1}] [expr {$trunk_x($net) + 0.1}] [expr {$by + 0.1}]
+    trunk_reach $net $by
+}
+foreach net {vss vdd} rail [list $rail_vss $rail_vdd] {
+    set xt $trunk_x($net)
+    rect via1 [expr {$xt - 0.1}] [expr {$rail - 0.1}] [expr {$xt + 0.1}] [expr {$rail + 0.1}]
+    rect m2 [expr {$xt - 0.15}] [expr {$rail - 0.15}] [expr {$xt + 0.15}] [expr {$rail + 0.75}]
+    rect via2 [expr {$xt - 0.1}] [expr {$rail + 0.4}] [expr {$xt + 0.1}] [expr {$rail + 0.6}]
+    trunk_reach $net [expr {$rail + 0.5}]
+}
+foreach net [concat $left_field $right_field] {
+    if {![info exists trunk_low($net)]} continue
+    set trunk_high($net) [expr {max($trunk_high($net), $trunk_low($net) + 1.0)}]
+    rect m3 [expr {$trunk_x($net) - 0.15}] [expr {$trunk_low($net) - 0.2}] \
+        [expr {$trunk_x($net) + 0.15}] [expr {$trunk_high($net) + 0.2}]
+}
+foreach net {vbp vbpc vbnc vbn cmfb_p1 cmfb_p2} {
+    tag $net m3 [expr {$trunk_x($net) - 0.15}] [expr {$trunk_high($net) - 0.2}] \
+        [expr {$trunk_x($net) + 0.15}] [expr {$trunk_high($net) + 0.2}]
+}
 
 tag vss m4 -10.0 -8.0 -9.0 -7.0
 
