@@ -158,7 +158,7 @@ for {set pair 0} {$pair < 4} {incr pair} {
     set xl [expr {(4 - $pair) * $pitch_x}]
     set xr [expr {(5 + $pair) * $pitch_x}]
     foreach x [list $xl $xr] {
-        rect m6 [expr {$x - $strap}] $pitch_y [expr {$x + $strap}] [expr {5 * $pitch_y}]
+        rect m6 [expr {$x - $strap}] [expr {0.5 * $pitch_y}] [expr {$x + $strap}] [expr {5.5 * $pitch_y}]
         rect via6 [expr {$x - $strap}] [expr {5 * $pitch_y - $strap}] [expr {$x + $strap}] [expr {5 * $pitch_y + $strap}]
         rect m7 [expr {$x - $strap}] [expr {5 * $pitch_y}] [expr {$x + $strap}] [expr {$bar + $strap}]
     }
@@ -200,8 +200,8 @@ set gate_base [expr {$row_y + 3.6}]
 set bus_base [expr {$row_y + 10.0}]
 set reach 66.0
 set gates {top sum fb rst fbb rstb}
-set buses {fbb rstb vcm outn outp vcmi sumn sump}
-array set bus_track {fbb 0 rstb 1 vcm 2 outn 3 outp 4 vcmi 5 sumn 6 sump 7}
+set shields {shield0 shield1 shield2}
+array set bus_track {fbb 0 rstb 1 vcm 2 outn 3 outp 4 vcmi 5 shield0 6 sumn 7 shield1 8 sump 9 shield2 10}
 array set gate_track {top 0 sum 1 fb 2 rst 3 fbb 4 rstb 5}
 
 proc gate_y {name} {
@@ -327,7 +327,7 @@ foreach bank {a b} sign {-1 1} {
 # shared buses and rails
 set x0 [expr {$x_mid - $reach}]
 set x1 [expr {$x_mid + $reach}]
-foreach bus {vcm outn outp vcmi sumn sump} {
+foreach bus [concat {vcm outn outp vcmi sumn sump} $shields] {
     set by [bus_y $bus]
     rect m4 $x0 [expr {$by - 0.25}] $x1 [expr {$by + 0.25}]
 }
@@ -353,7 +353,7 @@ rect via3 [expr {$xg - 0.1}] [expr {$plane_top - 0.4}] [expr {$xg + 0.1}] [expr 
 # vertical metal3 trunk, in the left field or, for the clocks of the CMFB, the right
 # one, and each row reaches its trunks on metal2 bars (sources and drains below
 # the row, gates above)
-set left_field {vss vdd cmc sump sumn outp outn vcm vbp vbpc vbnc vbn tail foldp foldn srcp srcn ap an bp bn}
+set left_field {vdd cmc vss guard0 sump guard1 sumn guard2 outp outn vcm vbp vbpc vbnc vbn tail foldp foldn srcp srcn ap an bp bn}
 set right_field {p1b p2b cmfb_p1 cmfb_p2}
 set field_x -6.0
 set rows_x 14.0
@@ -504,7 +504,7 @@ set cmfb_rows {
     }
 }
 
-set base [expr {$bus_base + 1.2 * 7 + 3.0}]
+set base [expr {$bus_base + 1.2 * 10 + 3.0}]
 foreach line $ota_rows {
     set fingers {}
     foreach name $line {lappend fingers [finger $name]}
@@ -561,6 +561,18 @@ foreach net {vss vdd} rail [list $rail_vss $rail_vdd] {
     rect via2 [expr {$xt - 0.1}] [expr {$rail + 0.4}] [expr {$xt + 0.1}] [expr {$rail + 0.6}]
     trunk_reach $net [expr {$rail + 0.5}]
 }
+# guard trunks beside the summing nodes, grounded through the shield buses
+set low [expr {min($trunk_low(sump), $trunk_low(sumn))}]
+set high [expr {max($trunk_high(sump), $trunk_high(sumn)) + 1.0}]
+foreach net {vss guard0 guard1 guard2} {
+    foreach bus $shields {
+        set by [bus_y $bus]
+        rect via3 [expr {$trunk_x($net) - 0.1}] [expr {$by - 0.1}] [expr {$trunk_x($net) + 0.1}] [expr {$by + 0.1}]
+        trunk_reach $net $by
+    }
+    trunk_reach $net $high
+}
+
 foreach net [concat $left_field $right_field] {
     if {![info exists trunk_low($net)]} continue
     set trunk_high($net) [expr {max($trunk_high($net), $trunk_low($net) + 1.0)}]
