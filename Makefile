@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ra_core.gds
+layout: build/layout/ra_core.gds build/lvs/ra_core.spice
 
 build/layout/ra_core.gds: layout/ra_core.tcl
 	@mkdir -p build/layout; rm -f $@
