@@ -215,7 +215,7 @@ proc bus_y {name} {
 }
 
 # device: kind, w, l, offset from the centre, drain, source, gate
-# (drain "top" and "fb" go down to the plate nets, "bulk" ties a source to the ring)
+# (drain "top" and "fb" go down to the plate nets, "bulk" ties a source to its rail)
 set row {
     nmos 0.5 0.3 1.5  top sum  sum
     nmos 0.5 0.3 4.5  top vcmi top
@@ -255,7 +255,7 @@ foreach bank {a b} sign {-1 1} {
         set pad [expr {$l < 0.2 ? 0.255 : 0.34}]
         set contact [expr {$row_y + $w / 2.0 + 0.125}]
 
-        # bulk: a substrate tap under the ground rail, an n-well tap under the supply rail
+        # n-well and its tap under the supply rail; the substrate tap runs under the ground rail
         if {$kind eq "pmos"} {
             rect nwell [expr {$x - 1.2}] [expr {$row_y - $w / 2.0 - 0.6}] [expr {$x + 1.2}] [expr {$rail_vdd + 0.6}]
             rect nsubdiff [expr {$x - 0.9}] [expr {$rail_vdd - 0.35}] [expr {$x + 0.9}] [expr {$rail_vdd + 0.35}]
