@@ -200,8 +200,11 @@ set gate_base [expr {$row_y + 3.6}]
 set bus_base [expr {$row_y + 10.0}]
 set reach 66.0
 set gates {top sum fb rst fbb rstb}
-set shields {shield0 shield1 shield2}
-array set bus_track {fbb 0 rstb 1 vcm 2 outn 3 outp 4 vcmi 5 shield0 6 sumn 7 shield1 8 sump 9 shield2 10}
+set shields {shield0 shield1 shield2 shield3 shield4}
+array set bus_track {
+    fbb 0 rstb 1 vcm 2 shield3 3 outn 4 outp 5 shield4 6 vcmi 7
+    shield0 8 sumn 9 shield1 10 sump 11 shield2 12
+}
 array set gate_track {top 0 sum 1 fb 2 rst 3 fbb 4 rstb 5}
 
 proc gate_y {name} {
@@ -353,7 +356,7 @@ rect via3 [expr {$xg - 0.1}] [expr {$plane_top - 0.4}] [expr {$xg + 0.1}] [expr 
 # vertical metal3 trunk, in the left field or, for the clocks of the CMFB, the right
 # one, and each row reaches its trunks on metal2 bars (sources and drains below
 # the row, gates above)
-set left_field {vdd cmc vss guard0 sump guard1 sumn guard2 outp outn vcm vbp vbpc vbnc vbn tail foldp foldn srcp srcn ap an bp bn}
+set left_field {vdd cmc vss guard0 sump guard1 sumn guard2 outp outn guard3 vcm vbp vbpc vbnc vbn tail foldp foldn srcp srcn ap an bp bn}
 set right_field {p1b p2b cmfb_p1 cmfb_p2}
 set field_x -6.0
 set rows_x 14.0
@@ -504,7 +507,7 @@ set cmfb_rows {
     }
 }
 
-set base [expr {$bus_base + 1.2 * 10 + 3.0}]
+set base [expr {$bus_base + 1.2 * 12 + 3.0}]
 foreach line $ota_rows {
     set fingers {}
     foreach name $line {lappend fingers [finger $name]}
@@ -561,10 +564,9 @@ foreach net {vss vdd} rail [list $rail_vss $rail_vdd] {
     rect via2 [expr {$xt - 0.1}] [expr {$rail + 0.4}] [expr {$xt + 0.1}] [expr {$rail + 0.6}]
     trunk_reach $net [expr {$rail + 0.5}]
 }
-# guard trunks beside the summing nodes, grounded through the shield buses
-set low [expr {min($trunk_low(sump), $trunk_low(sumn))}]
-set high [expr {max($trunk_high(sump), $trunk_high(sumn)) + 1.0}]
-foreach net {vss guard0 guard1 guard2} {
+# guard trunks beside the summing nodes and outputs, grounded through the shield buses
+set high [expr {max($trunk_high(sump), $trunk_high(sumn), $trunk_high(outp), $trunk_high(outn)) + 1.0}]
+foreach net {vss guard0 guard1 guard2 guard3} {
     foreach bus $shields {
         set by [bus_y $bus]
         rect via3 [expr {$trunk_x($net) - 0.1}] [expr {$by - 0.1}] [expr {$trunk_x($net) + 0.1}] [expr {$by + 0.1}]
