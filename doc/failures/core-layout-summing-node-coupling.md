@@ -4,4 +4,4 @@ The first drawn core placed the vertical metal3 trunks of the amplifier side by 
 
 Because the two inputs saw different couplings from the outputs and from cmc, a common-mode move of the outputs would have reached the summing nodes as a differential charge. The 4 fF difference is 1.3 % of the 300 fF of the two feedback units of one side.
 
-Each summing-node trunk now runs between grounded guard trunks, and the summing-node buses sit between grounded shield buses, which also tie the guards to vss. The same extraction then gives outp and outn into sump and sumn within 0.01 fF of each other (0.23 fF each), cmc 0.08 and 0.07 fF, vcmi 0.56 and 1.01 fF, and 3.97 fF between the summing nodes.
+Each summing-node trunk now runs between grounded guard trunks, and the summing-node buses sit between grounded shield buses, which also tie the guards to vss. The same extraction of the layout as now drawn gives 0.225 and 0.230 fF from each output into sump and sumn, 0.08 and 0.07 fF from cmc, 0.62 and 1.14 fF from vcmi, and 3.97 fF between the summing nodes.
