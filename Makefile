@@ -9,7 +9,7 @@ CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv
 
 .PHONY: all netlists layout lvs-netlist logic unit rtl-tests gates-check test convert clean
 
-all: netlists logic convert
+all: netlists logic layout convert
 
 netlists: $(NETLISTS)
 
@@ -79,7 +79,7 @@ unit: logic
 convert: netlists logic
 	python3 benches/convert.py
 
-test: netlists logic unit rtl-tests
+test: netlists logic layout unit rtl-tests
 	bash .ci/signoff
 
 clean:
