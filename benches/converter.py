@@ -40,6 +40,7 @@ def main():
 
     # tester inputs, raw codes, trim word
     records, residues = converter_deck.run_chunks(folder / "tester", TESTER_INPUTS, 0, vvp, header, netlist)
+    tester_cpu = cpu_seconds(started)
     table = folder / "tester_raw.txt"
     table.write_text("".join(f"{value:.4f} 0x{raw:06x}\n"
                              for value, (_, raw, _) in zip(TESTER_INPUTS, records)))
@@ -66,7 +67,10 @@ def main():
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain_error_pct = {gain_error:.4f}")
     print(f"residue_max_v = {max(abs(value) for value in residues):.4f}")
-    print(f"cpu_s = {cpu_seconds(started):.0f}")
+    total_cpu = cpu_seconds(started)
+    print(f"cpu_s = {total_cpu:.0f}")
+    print(f"cpu_tester_s = {tester_cpu:.0f}")
+    print(f"cpu_dc_s = {total_cpu - tester_cpu:.0f}")
 
 
 if __name__ == "__main__":

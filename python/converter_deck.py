@@ -12,15 +12,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 CLOCK_PERIOD = 0.5e-6
+CLOCK_RISE = 2e-9
 CYCLES = 100
 CONVERSION = CYCLES * CLOCK_PERIOD
-# the run starts from an operating point with reset asserted; the logic then leaves reset
-# and refreshes the cmfb for three periods before start rises
+
+# The run starts from an operating point with reset asserted. The cmfb refresh runs free from
+# the reset's release, so start's edge, the third edge after it, fixes the refresh phase that
+# every conversion meets. A lead-in of 15 edges gave the same raw code and a first residue
+# within 1.1 uV in a one-conversion deck at typical.
 TIME_STEP = 200e-9
+MAX_STEP = 500e-9
+CLOCK_START = 0.25e-6
 RESET_RELEASE = 1.1e-6
-DRIFT_RELEASE = 7.9e-6
-START_RISE = 8.0e-6
-FIRST_EDGE = 8.25e-6
+FIRST_EDGE = 2.25e-6
+START_LEAD = 0.25e-6
+DRIFT_LEAD = 0.35e-6
 SOURCE_OHMS = 1000.0
 REFERENCE_OHMS = 100.0
 VCM = 0.6
@@ -41,17 +47,22 @@ MACRO_PORTS = (["vinp", "vinn", "vrefp", "vrefn", "vcm", "iref"]
                + ["vdd", "0"])
 
 
-def conversion_start(index):
-    return FIRST_EDGE + index * CONVERSION
+def conversion_start(index, delay=0):
+    return FIRST_EDGE + (delay + index * CYCLES) * CLOCK_PERIOD
 
 
-def input_sources(inputs):
+def check_delay(delay):
+    if not isinstance(delay, int) or isinstance(delay, bool) or not 0 <= delay <= 3:
+        raise ValueError(f"start delay {delay!r}: a whole number of clock cycles from 0 to 3 expected")
+
+
+def input_sources(inputs, delay=0):
     """PWL of each input side: conversion n's value is applied after the
     previous conversion's bottom plates have opened."""
     points_p = [(0.0, VCM + inputs[0] / 2)]
     points_n = [(0.0, VCM - inputs[0] / 2)]
     for index in range(1, len(inputs)):
-        moved = conversion_start(index - 1) + INPUT_MOVE_CYCLE * CLOCK_PERIOD
+        moved = conversion_start(index - 1, delay) + INPUT_MOVE_CYCLE * CLOCK_PERIOD
         before, after = inputs[index - 1], inputs[index]
         points_p += [(moved, VCM + before / 2), (moved + 0.5e-6, VCM + after / 2)]
         points_n += [(moved, VCM - before / 2), (moved + 0.5e-6, VCM - after / 2)]
@@ -62,42 +73,67 @@ def input_sources(inputs):
     return pwl(points_p), pwl(points_n)
 
 
-def reset_points(reset, release=RESET_RELEASE):
+def reset_points(reset, release=RESET_RELEASE, delay=0):
     points = [(0.0, 0.0), (release, 0.0), (release + 2e-9, 1.2)]
     if reset:
         cycle, conversion = reset
-        fall = conversion_start(0) + (cycle + 0.3) * CLOCK_PERIOD
-        rise = conversion_start(conversion) - 0.2 * CLOCK_PERIOD
+        fall = conversion_start(0, delay) + (cycle + 0.3) * CLOCK_PERIOD
+        rise = conversion_start(conversion, delay) - 0.2 * CLOCK_PERIOD
         points += [(fall, 1.2), (fall + 2e-9, 0.0), (rise, 0.0), (rise + 2e-9, 1.2)]
     return " ".join(f"{time:.9g} {value:g}" for time, value in points)
+
+
+# The clock rises in 2 ns at every edge and then falls for the rest of the cycle, so its
+# falling edge, which drives nothing analog, places no breakpoint. It is a PWL: a pulse source
+# takes its next breakpoint from the time within its period, and a time point one or two ULPs
+# short of the period's start asked for that start again, so the ramp's end was never a
+# time point and the logic saw about one rising edge in six some 15 ns late.
+def clock_points(stop):
+    points = [(0.0, 0.0)]
+    edge = CLOCK_START
+    while edge < stop:
+        points += [(edge, 0.0), (edge + CLOCK_RISE, 1.2)]
+        edge += CLOCK_PERIOD
+    points.append((edge, 0.0))
+    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 
 def digital_names(prefix, bits):
     return [f"{prefix}_{name}" for name in bits]
 
 
-# KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three. A 1 Tohm shunt on
-# every node, which a floating comparator gate (150 fF) would need 150 ms to feel, lets the
-# operating point converge and kept a strobe from stopping a run with "timestep too small"
-OPTIONS = ".option klu reltol=1e-3 rshunt=1e12"
+# KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three, and trapezoidal
+# integration takes a quarter fewer Newton iterations than gear. A 1 Tohm shunt on every node,
+# which a floating comparator gate (150 fF) would need 150 ms to feel, lets the operating point
+# converge and kept a strobe from stopping a run with "timestep too small"
+OPTIONS = ".option method=trap klu reltol=1e-3 rshunt=1e12"
 
-# a run that still stops on a time step is run again with these, in turn
-RETRY_OPTIONS = [".option klu reltol=5e-4 rshunt=1e12", ".option klu rshunt=1e12"]
+# a run that still stops on a time step is run again with these, in turn; the last one keeps
+# the kit's own gear and reltol from the header
+RETRY_OPTIONS = [".option method=trap klu reltol=5e-4 rshunt=1e12", ".option klu rshunt=1e12"]
 
 # conversions a process: the chunks of one run go side by side, each from its own start
 CHUNK = 2
 
 
-def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None):
+def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None, delay=0):
     """Return the bench circuit (without models and cells) for the inputs; reset, if
     given, is a (cycle, conversion) pair: rst_n falls at that cycle of conversion 0 and
     rises just before that conversion starts. drift, if given, is the voltage that holds
     the CMFB control node while the operating point is found, so that the CMFB capacitors
     start with a wrong charge, as after leakage in a long reset, and the reset is then
-    released just before start."""
+    released just before start. delay moves start, and every conversion, by that many
+    clock cycles against the free-running CMFB refresh."""
+    check_delay(delay)
     conversions = len(inputs)
-    stop = conversion_start(conversions) + 1e-6
-    source_p, source_n = input_sources(inputs)
+    first = conversion_start(0, delay)
+    end = conversion_start(conversions, delay)
+
+    # the last record is taken on the falling clock of the last conversion's final cycle
+    stop = end + 1e-9
+    source_p, source_n = input_sources(inputs, delay)
+    release = RESET_RELEASE if drift is None else first - DRIFT_LEAD
+    start_rise = first - START_LEAD
     trim_bits = [(trim >> bit) & 1 for bit in range(6)]
 
     lines = [
@@ -122,9 +158,9 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None):
         f"rinn vinn_ideal vinn {SOURCE_OHMS}",
         "",
         "* clock, reset and start, into the logic",
-        f"vclk clk 0 pulse(0 1.2 0.25u 2n 2n 248n {CLOCK_PERIOD:.9g})",
-        f"vrst rst_n 0 pwl({reset_points(reset, RESET_RELEASE if drift is None else DRIFT_RELEASE)})",
-        f"vstart start 0 pwl(0 0 {START_RISE:.9g} 0 {START_RISE + 2e-9:.9g} 1.2)",
+        f"vclk clk 0 pwl({clock_points(stop)})",
+        f"vrst rst_n 0 pwl({reset_points(reset, release, delay)})",
+        f"vstart start 0 pwl(0 0 {start_rise:.9g} 0 {start_rise + 2e-9:.9g} 1.2)",
         "vlow low 0 0",
         "vhigh high 0 1.2",
     ]
@@ -175,16 +211,14 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None):
         ".control",
         "set num_threads=1",
         "save xadc.outp xadc.outn vdd#branch vdd_logic#branch",
-        f"tran {TIME_STEP:.9g} {stop:.9g}",
+        f"tran {TIME_STEP:.9g} {stop:.9g} 0 {MAX_STEP:.9g}",
         "let residue = v(xadc.outp) - v(xadc.outn)",
     ]
     for index in range(conversions):
-        at = conversion_start(index) + STEP1_END_CYCLE * CLOCK_PERIOD
+        at = conversion_start(index, delay) + STEP1_END_CYCLE * CLOCK_PERIOD
         lines.append(f"meas tran residue{index} find residue at={at:.9g}")
-    lines.append(f"meas tran supply avg vdd#branch from={conversion_start(0):.9g} "
-                 f"to={conversion_start(conversions):.9g}")
-    lines.append(f"meas tran drivers avg vdd_logic#branch from={conversion_start(0):.9g} "
-                 f"to={conversion_start(conversions):.9g}")
+    lines.append(f"meas tran supply avg vdd#branch from={first:.9g} to={end:.9g}")
+    lines.append(f"meas tran drivers avg vdd_logic#branch from={first:.9g} to={end:.9g}")
     lines += [
         ".endc",
     ]
@@ -212,10 +246,10 @@ def run_chunks(folder, inputs, trim, vvp, header, netlist):
     return records, measures
 
 
-def run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None):
+def run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None, delay=0):
     """Simulate, and return (records, measures): the logic's conversions and the deck's measures."""
     return run_side_by_side([dict(folder=folder, inputs=inputs, trim=trim, vvp=vvp, header=header,
-                                  netlist=netlist, reset=reset, drift=drift)])[0]
+                                  netlist=netlist, reset=reset, drift=drift, delay=delay)])[0]
 
 
 def run_side_by_side(jobs):
@@ -226,13 +260,24 @@ def run_side_by_side(jobs):
     while None in results:
         time.sleep(1)
         for index, started in enumerate(running):
-            if results[index] is None and started[1].poll() is not None:
+            if results[index] is None and reaped(started[0][0], started[1]):
                 outcome = finish_run(*started)
                 if isinstance(outcome[0], tuple):
                     running[index] = outcome
                 else:
                     results[index] = outcome
     return results
+
+
+def reaped(folder, process):
+    """Reap the process if it has ended, adding its CPU seconds to the folder's cpu_s.txt."""
+    pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+    if pid == 0:
+        return False
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with open(folder / "cpu_s.txt", "a") as listing:
+        listing.write(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    return True
 
 
 def bench_setup(build_name):
@@ -252,22 +297,25 @@ def bench_main(name, main, errors=()):
         sys.exit(1)
 
 
-def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None, options=OPTIONS):
+def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None, delay=0,
+              options=OPTIONS):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "conversions.txt").unlink(missing_ok=True)
+    if options == OPTIONS:
+        (folder / "cpu_s.txt").unlink(missing_ok=True)
     shutil.copy(vvp, folder / "logic.vvp")
     deck = folder / "converter.sp"
     deck.write_text("asscyc10 converter\n"
                     + Path(header).read_text()
                     + Path(netlist).read_text()
-                    + build(inputs, trim, "logic.vvp", reset, options, drift)
+                    + build(inputs, trim, "logic.vvp", reset, options, drift, delay)
                     + ".end\n")
     log = open(folder / "ngspice.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
     done = len(inputs) - (1 if reset else 0)
-    job = (folder, inputs, trim, vvp, header, netlist, reset, drift)
+    job = (folder, inputs, trim, vvp, header, netlist, reset, drift, delay)
     return job, process, log, done, options
 
 
