@@ -129,8 +129,10 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None, delay=0):
     first = conversion_start(0, delay)
     end = conversion_start(conversions, delay)
 
-    # the last record is taken on the falling clock of the last conversion's final cycle
-    stop = end + 1e-9
+    # The recorder's falling clock crossing is often seen only at the next edge's ramp start,
+    # and the bridge passes it on 1 ns later, so the run stops 1.5 ns after that edge, before
+    # its rising crossing reaches the logic.
+    stop = end + 1.5e-9
     source_p, source_n = input_sources(inputs, delay)
     release = RESET_RELEASE if drift is None else first - DRIFT_LEAD
     start_rise = first - START_LEAD
