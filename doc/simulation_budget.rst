@@ -1,0 +1,132 @@
+Simulation budget
+=================
+
+A sign-off run simulates every bench of ``signoff/asscyc10.toml`` once for each corner that one of its rows names and once for each mismatch sample at the typical corner. CI runs the whole sign-off on 8 cores within 60 minutes, which is about 7 CPU-hours for every configuration together. The converter bench is the longest run of the set, so it starts first.
+
+The CPU figures below come from the runs named in the table, each a ``signoff sim`` of one bench on the schematic at the typical corner on this machine while other simulations shared its cores. They are not taken from a sign-off report. A sign-off run replaces them with its own figures.
+
+Runs and CPU time
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 10 12 32
+
+   * - Bench
+     - Runs in one sign-off run
+     - CPU a run
+     - CPU in the sign-off run
+     - Run that gave the CPU figure
+   * - converter
+     - 7: four corners, and three mismatch samples at typical
+     - 1,791 s and 2,081 s
+     - not measured yet
+     - two runs of ``signoff sim signoff/asscyc10.toml converter --corner typical --samples 0``. At commit 2f7c001: tester processes 217 to 232 s each, 887 s together, and DC processes 220 to 231 s each, 904 s together. At commit 55d3a67, whose deck stopped 0.5 ns earlier: tester processes 271 to 283 s each, 1,112 s together, and DC processes 237 to 248 s each, 968 s together
+   * - residue
+     - 12: four corners, and eight mismatch samples at typical
+     - not measured yet
+     - not measured yet
+     -
+   * - supply
+     - 1: typical
+     - 257 s
+     - 257 s
+     - ``signoff sim signoff/asscyc10.toml supply --corner typical --samples 0`` at commit 55d3a67: user and system time of the whole command, the OpenSTA power run included
+   * - startup
+     - 4: four corners
+     - not measured yet
+     - not measured yet
+     -
+   * - loop
+     - 8: four corners, and the four corners again for the planted cascode fault
+     - not measured yet
+     - not measured yet
+     -
+   * - comparator
+     - 5: slow_cold and fast_hot, and three mismatch samples at typical
+     - not measured yet
+     - not measured yet
+     -
+   * - noise
+     - 4: four corners
+     - not measured yet
+     - not measured yet
+     -
+   * - recovery
+     - 1: typical
+     - 556 s
+     - 556 s
+     - ``signoff sim signoff/asscyc10.toml recovery --corner typical --samples 0`` at commit 2f7c001: user and system time of the whole command, four processes side by side
+   * - total
+     - 42
+     -
+     - not known while five benches are unmeasured
+     -
+
+CPU time depends on how many other simulations share the cores: the two converter runs simulated the same conversions with the same raw codes, from decks that differ only in a stop 0.5 ns later, and one took 16 % more CPU time than the other. Before the changes described below, the converter bench took 2,824 s in a run of the same command and 2,403 s in a rerun of its eight decks, four side by side (tester processes 280 to 304 s each, DC processes 302 to 323 s each), on the same machine under similar load, and 3,829 s in an earlier sign-off run, in which about thirty simulations shared eight cores. The plan allows 1,900 s for one converter run, which one of the two runs met and the other did not. The converter at the other corners and in the mismatch samples is not measured yet, so its share of a sign-off run is not given.
+
+Converter run
+-------------
+
+The converter bench simulates eight tester conversions, two to a process in four processes side by side, then eight DC conversions at the trim word in the same way. Each process starts from an operating point with reset asserted, releases the reset, and raises start at its third clock edge. About 90 % of the CPU time goes into loading the device models, mostly the PSP models of 997 MOSFETs (793 in the macro, 456 of them in the comparators, and 204 in the kit buffers), so the cost of a run follows its Newton iterations.
+
+Every rising clock edge costs about 24 time points even in a cycle where only the CMFB refresh switches: five within the 2 ns clock ramp, four more until the end of the bridges' 1 ns output ramp, and about fifteen while the step grows back from a tenth of a nanosecond to a few hundred nanoseconds. Cycles with a strobe or a bank change take 30 to 44. The falling clock edge drives nothing analog, so the clock falls linearly over the rest of the cycle and places no breakpoint of its own. Every rising edge has a time point at the end of its ramp, and the logic sees it within 0.6 ns of its 0.5 V crossing.
+
+The deck's clock and integration settings were chosen in one-conversion decks at typical on the schematic, four run side by side, with tester input +0.025 V at trim 0 and DC input -0.7125 V at trim +9. Each row changes the deck of the row above it unless it says otherwise. trtol is set through ngspice's xtrtol, which takes its place in a circuit with XSPICE devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Deck
+     - Newton iterations
+     - CPU
+     - Raw code and first-step residue
+   * - pulse clock, gear, lead-in of 15 edges, +0.025 V
+     - 20,768
+     - 179 s
+     - 0x634644, 99.0612 mV, 21 of 118 rising edges stepped over
+   * - the same pulse started on its falling edge
+     - 20,924
+     - 177 s
+     - 0x634644, 99.0768 mV, no edge stepped over
+   * - PWL clock with a slow fall, trapezoidal
+     - 15,204
+     - 156 s
+     - 0x634644, 99.0738 mV
+   * - and a lead-in of three edges
+     - 13,721
+     - 139 s
+     - 0x634644, 99.0749 mV
+   * - and a largest step of 500 ns (the deck as used)
+     - 13,571
+     - 135 s
+     - 0x634644, 99.0728 mV
+   * - the deck as used with abstol 1e-10
+     - 13,467
+     - 129 s
+     - 0x634644, 99.0729 mV; not used, 0.8 % fewer iterations
+   * - the deck as used with reltol 2e-3
+     - 11,388
+     - 113 s
+     - 0x444254, 99.0897 mV; not used
+   * - the deck as used with trtol 10
+     - 12,694
+     - 136 s
+     - 0x444254, 99.0733 mV; not used
+   * - the deck as used, -0.7125 V at trim +9
+     - 13,716
+     - 148 s
+     - 0x334360, 345.1581 mV
+   * - and trtol 10
+     - 12,914
+     - 123 s
+     - 0x334360, 345.1133 mV; not used
+   * - and reltol 1.5e-3
+     - 12,605
+     - 126 s
+     - 0x334360, 345.1143 mV; not used
+
+The input of +0.025 V leaves a first-step residue 0.9 mV below the nominal +0.1 V threshold of the second step, so that decision flips with small numerical changes. The flipped raw code 0x444254 takes one unit more in the second step and four fewer in the third, and differs in the last two steps as well. The two raw codes lie 0.25 LSB apart untrimmed and both give code 528. Looser tolerances moved the larger residue by 44 to 45 uV, and the gear method with the new clock stopped once with "timestep too small" 50 ns after a clock edge, so neither is used. The charge tolerance stays at its default.
+
+Tighter tolerances give a larger first-step residue for -0.7125 V at trim +9: 345.1955 mV with gear and 345.2080 mV with the trapezoidal method at reltol 3e-4. The deck as used gives 345.1581 mV, the earlier deck with its edges corrected 345.1417 mV and the earlier deck as it was 345.0868 mV. A reltol of 1e-4 could not be tried, because the operating point of this deck fails at that tolerance.
