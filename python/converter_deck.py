@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 0.5e-6
 CLOCK_RISE = 2e-9
 CYCLES = 100
-CONVERSION = CYCLES * CLOCK_PERIOD
 
 # The run starts from an operating point with reset asserted. The cmfb refresh runs free from
 # the reset's release, so start's edge, the third edge after it, fixes the refresh phase that
@@ -83,11 +82,10 @@ def reset_points(reset, release=RESET_RELEASE, delay=0):
     return " ".join(f"{time:.9g} {value:g}" for time, value in points)
 
 
-# The clock rises in 2 ns at every edge and then falls for the rest of the cycle, so its
-# falling edge, which drives nothing analog, places no breakpoint. It is a PWL: a pulse source
-# takes its next breakpoint from the time within its period, and a time point one or two ULPs
-# short of the period's start asked for that start again, so the ramp's end was never a
-# time point and the logic saw about one rising edge in six some 15 ns late.
+# The clock rises in 2 ns and then falls for the rest of the cycle, so the falling edge, which
+# drives nothing analog, sets no breakpoint. It is a PWL because a pulse source folds a time
+# point a few ULPs short of its period's start into the previous period and then never asks for
+# the ramp's end, which stepped over one rising edge in six.
 def clock_points(stop):
     points = [(0.0, 0.0)]
     edge = CLOCK_START
@@ -103,7 +101,7 @@ def digital_names(prefix, bits):
 
 
 # KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three, and trapezoidal
-# integration takes a quarter fewer Newton iterations than gear. A 1 Tohm shunt on every node,
+# integration took 15 % fewer Newton iterations than gear in the same deck. A 1 Tohm shunt on every node,
 # which a floating comparator gate (150 fF) would need 150 ms to feel, lets the operating point
 # converge and kept a strobe from stopping a run with "timestep too small"
 OPTIONS = ".option method=trap klu reltol=1e-3 rshunt=1e12"
