@@ -63,7 +63,7 @@ Runs and CPU time
      - not known while five benches are unmeasured
      -
 
-CPU time depends on how many other simulations share the cores: the two converter runs simulated the same conversions with the same raw codes, from decks that differ only in a stop 0.5 ns later, and one took 16 % more CPU time than the other. Before the changes described below, the converter bench took 2,824 s in a run of the same command and 2,403 s in a rerun of its eight decks, four side by side (tester processes 280 to 304 s each, DC processes 302 to 323 s each), on the same machine under similar load, and 3,829 s in an earlier sign-off run, in which about thirty simulations shared eight cores. The plan allows 1,900 s for one converter run, which one of the two runs met and the other did not. The converter at the other corners and in the mismatch samples is not measured yet, so its share of a sign-off run is not given.
+CPU time depends on how many other simulations share the cores: the two converter runs simulated the same conversions with the same raw codes, from decks that differ only in a stop 0.5 ns later, and one took 16 % more CPU time than the other. Before the changes described below, the converter bench took 2,824 s in a run of the same command and 2,403 s in a rerun of its eight decks, four side by side (tester processes 280 to 304 s each, DC processes 302 to 323 s each), on the same machine under similar load, and 3,829 s in an earlier sign-off run, in which about thirty simulations shared eight cores. Run at the same time, so that both saw the same load, the process of tester inputs +0.16 V and +0.175 V took 327 s with the earlier deck and 208 s with this one. The plan allows 1,900 s for one converter run, which one of the two runs met and the other did not. The converter at the other corners and in the mismatch samples is not measured yet, so its share of a sign-off run is not given.
 
 Converter run
 -------------
@@ -130,3 +130,5 @@ The deck's clock and integration settings were chosen in one-conversion decks at
 The input of +0.025 V leaves a first-step residue 0.9 mV below the nominal +0.1 V threshold of the second step, so that decision flips with small numerical changes. The flipped raw code 0x444254 takes one unit more in the second step and four fewer in the third, and differs in the last two steps as well. The two raw codes lie 0.25 LSB apart untrimmed and both give code 528. Looser tolerances moved the larger residue by 44 to 45 uV, and the gear method with the new clock stopped once with "timestep too small" 50 ns after a clock edge, so neither is used. The charge tolerance stays at its default.
 
 Tighter tolerances give a larger first-step residue for -0.7125 V at trim +9: 345.1955 mV with gear and 345.2080 mV with the trapezoidal method at reltol 3e-4. The deck as used gives 345.1581 mV, the earlier deck with its edges corrected 345.1417 mV and the earlier deck as it was 345.0868 mV. A reltol of 1e-4 could not be tried, because the operating point of this deck fails at that tolerance.
+
+In the converter run at commit 2f7c001, fifteen of the sixteen raw codes equal those of the earlier deck, the trim word is +9 in both, and so are the eight DC codes. The tester input +0.175 V gives 0x354245 instead of 0x254245: its fifth residue, which the last decision compares with -0.3 V, is -299.3 mV in this deck and -301.1 mV in the earlier one, and the two raw codes differ by 0.125 LSB and give the same code 624. The first-step residues of the sixteen conversions moved by 9 to 71 uV, most of it from the corrected clock edges.
