@@ -131,4 +131,4 @@ The input of +0.025 V leaves a first-step residue 0.9 mV below the nominal +0.1 
 
 Tighter tolerances give a larger first-step residue for -0.7125 V at trim +9: 345.1955 mV with gear and 345.2080 mV with the trapezoidal method at reltol 3e-4. The deck as used gives 345.1581 mV, the earlier deck with its edges corrected 345.1417 mV and the earlier deck as it was 345.0868 mV. A reltol of 1e-4 could not be tried, because the operating point of this deck fails at that tolerance.
 
-In the converter run at commit 2f7c001, fifteen of the sixteen raw codes equal those of the earlier deck, all eight DC codes among them, and the trim word is +9 in both. The tester input +0.175 V gives 0x354245 instead of 0x254245: its fifth residue, which the last decision compares with -0.3 V, is -299.3 mV in this deck and -301.1 mV in the earlier one, and the two raw codes differ by 0.125 LSB and give the same code 624. The first-step residues of the sixteen conversions moved by 9 to 71 uV. For the two inputs of the table above, the corrected clock edges alone moved them by 15.6 uV of 11.6 uV and by 54.9 uV of 71.4 uV.
+In the converter run at commit 2f7c001, fifteen of the sixteen raw codes equal those of the earlier deck, all eight DC codes among them, and the trim word is +9 in both. The tester input +0.175 V gives 0x354245 instead of 0x254245: its fifth residue, which the last decision compares with -0.3 V, is -299.3 mV in this deck and -301.1 mV in the earlier one, and the two raw codes differ by 0.125 LSB and give the same code 624. The first-step residues of the sixteen conversions moved by 9 to 71 uV. For the two inputs of the table above, the corrected clock edges alone moved them by +15.6 uV and +54.9 uV, against +11.6 uV and +71.4 uV in all.
