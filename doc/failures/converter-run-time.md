@@ -22,6 +22,6 @@ Fix: the recovery bench runs four short processes side by side (a reference conv
 
 ## Over the plan's CPU budget
 
-The plan allows one converter run at typical 1,900 s of CPU time. With every rising clock edge resolved, no falling-edge breakpoints, a lead-in of three edges, trapezoidal integration and a largest step of 500 ns, a run took 2,081 s against 2,824 s for the deck before those changes, both as `signoff sim` runs of the bench at typical on the schematic while other simulations shared the machine. doc/simulation_budget.rst lists the settings that were measured and why the looser ones were not kept: a reltol of 1.5e-3 or a trtol of 10 cut the Newton iterations by 6 to 8 % but moved a 345 mV residue by 44 to 45 uV.
+The plan allows one converter run at typical 1,900 s of CPU time. With every rising clock edge resolved, no falling-edge breakpoints, a lead-in of three edges, trapezoidal integration and a largest step of 500 ns, two runs took 2,081 s and 1,791 s against 2,824 s and 2,403 s for the deck before those changes, all at typical on the schematic while other simulations shared the machine, so the budget was met in one run and missed in the other. Run at the same time, one process of two tester conversions took 208 s against 327 s. doc/simulation_budget.rst lists the settings that were measured and why the looser ones were not kept: a reltol of 1.5e-3 or a trtol of 10 cut the Newton iterations by 6 to 8 % but moved a 345 mV residue by 44 to 45 uV.
 
 What remains is about 24 time points in every clock cycle, set by the breakpoints of the clock ramp and of the bridges' output ramps, after each of which the simulator restarts its step at a tenth of the last one. The circuit was not changed to save time. A shared input selection at the flash's input, with one switch a side from the shared node to each comparator's plate, would leave 46 fewer MOSFETs (951 instead of 997). In a one-conversion deck at typical, a copy of the flash with that selection took 13,712 Newton iterations against 13,716 for the flash as drawn, and its CPU time was within the 5 % by which two runs side by side differ, so it would save about the share of devices, some 4 % or 80 s of a run. The shared switches see the eight comparator plates, 1.2 pF of input capacitors and 0.2 pF of plate capacitors a side, so they must be about eight times wider than a comparator's own switch to settle as fast, and the first-step residue of that copy moved by 45 uV. Its charge injection is common to all eight comparators and shifts every threshold alike, which the redundancy absorbs, while the per-comparator switches that remain still carry each comparator's own mismatch. Kickback changes little, because each plate already reaches the common input or output net through its own switch while sampling, and sits on its tap during the decision in either scheme. The saving does not justify a change to the flash.
