@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Recovery bench: the first conversion after a reset during step 2, and the first after a
 long reset that left the CMFB capacitors drifted to either rail, each against the second of
-two conversions of the same input from the usual start."""
+two conversions of the same input from the usual start; then one conversion started on each
+phase of the idle CMFB refresh."""
 
 import sys
 from pathlib import Path
@@ -19,6 +20,9 @@ RESET_CYCLE = 45
 
 # CMFB control node held low drives both OTA outputs to vdd, held high drives them to vss
 DRIFTS = {"high": 0.0, "low": 1.08}
+
+# start raised 0 to 3 cycles sooner meets each phase of the idle refresh
+PHASES = range(4)
 
 
 def value(record):
@@ -39,8 +43,10 @@ def main():
             dict(folder=folder / "reset", inputs=RESET_INPUTS, reset=(RESET_CYCLE, 1), **common)]
     jobs += [dict(folder=folder / f"drift_{side}", inputs=[INPUT], drift=level, **common)
              for side, level in DRIFTS.items()]
-    (reference, reference_measures), (after_reset, reset_measures), *drifted = \
+    jobs += [dict(folder=folder / f"phase{early}", inputs=[INPUT], early=early, **common) for early in PHASES]
+    (reference, reference_measures), (after_reset, reset_measures), *others = \
         converter_deck.run_side_by_side(jobs)
+    drifted, phased = others[:len(DRIFTS)], others[len(DRIFTS):]
 
     # the reference follows a whole conversion instead of the operating point
     reference_value = value(reference[1])
@@ -57,6 +63,13 @@ def main():
         print(f"residue_drift_{side}_v = {measures['residue0']:.4f}")
     drifted_values = [value(records[0]) for records, _ in drifted]
     print(f"drift_lsb = {worst_difference(reference_value, drifted_values):.4f}")
+
+    raws = [records[0][1] for records, _ in phased]
+    for early, raw, (_, measures) in zip(PHASES, raws, phased):
+        print(f"raw_phase{early} = {raw}")
+        print(f"residue_phase{early}_v = {measures['residue0']:.5f}")
+    print(f"phase_raw_differences = {sum(raw != raws[0] for raw in raws)}")
+    print(f"phase_lsb = {worst_difference(value(phased[0][0][0]), [value(records[0]) for records, _ in phased]):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Supply bench: two conversions after reset; analog and driver current from the
-transient, logic current from OpenSTA on the synthesized netlist with the same run's activity."""
+"""Supply bench: two conversions after reset; analog and driver current of the second from
+the transient, logic current from OpenSTA on the synthesized netlist with the same conversion's
+activity."""
 
 import os
 import re
@@ -45,6 +46,11 @@ def main():
     print(f"analog_ua = {analog_ua:.3f}")
     print(f"logic_ua = {logic_ua:.3f}")
     print(f"idd_ua = {analog_ua + logic_ua:.3f}")
+
+    # bench references, printed beside the supply and not part of it
+    print(f"iref_ua = {drawn_ua(measures, ['reference']):.3f}")
+    print(f"vrefp_ua = {-measures['vrefp'] * 1e6:.3f}")
+    print(f"vrefn_ua = {-measures['vrefn'] * 1e6:.3f}")
 
 
 if __name__ == "__main__":

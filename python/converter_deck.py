@@ -12,17 +12,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 CLOCK_PERIOD = 0.5e-6
+CLOCK_RISE = 2e-9
 CYCLES = 100
-CONVERSION = CYCLES * CLOCK_PERIOD
-# the run starts from an operating point with reset asserted; the logic then leaves reset
-# and refreshes the cmfb for three periods before start rises. A start is taken only on the
-# fourth rising edge after a reset is released and on every fourth edge after that, so every
-# release falls 3.3 cycles, or a multiple of four cycles more, before a conversion's first edge
+
+# The run starts from an operating point with reset asserted. The logic takes a start only on
+# the fourth rising edge after a reset is released and on every fourth edge after that, so
+# every release falls 3.3 cycles, or a multiple of four cycles more, before a conversion's
+# first edge. A lead-in of 15 edges gave the same raw code and a first residue within 1.1 uV
+# of this one in a one-conversion deck at typical.
 TIME_STEP = 200e-9
-RESET_RELEASE = 0.6e-6
-DRIFT_RELEASE = 6.6e-6
-START_RISE = 8.0e-6
-FIRST_EDGE = 8.25e-6
+MAX_STEP = 500e-9
+CLOCK_START = 0.25e-6
+RESET_RELEASE = 0.4e-6
+FIRST_EDGE = 2.25e-6
+START_LEAD = 0.25e-6
+RELEASE_LEAD = 3.3 * 0.5e-6
 SOURCE_OHMS = 1000.0
 REFERENCE_OHMS = 100.0
 VCM = 0.6
@@ -44,7 +48,12 @@ MACRO_PORTS = (["vinp", "vinn", "vrefp", "vrefn", "vcm", "iref"]
 
 
 def conversion_start(index):
-    return FIRST_EDGE + index * CONVERSION
+    return FIRST_EDGE + index * CYCLES * CLOCK_PERIOD
+
+
+def check_early(early):
+    if not isinstance(early, int) or isinstance(early, bool) or not 0 <= early <= 3:
+        raise ValueError(f"start {early!r} cycles early: a whole number of clock cycles from 0 to 3 expected")
 
 
 def input_sources(inputs):
@@ -69,37 +78,67 @@ def reset_points(reset, release=RESET_RELEASE):
     if reset:
         cycle, conversion = reset
         fall = conversion_start(0) + (cycle + 0.3) * CLOCK_PERIOD
-        rise = conversion_start(conversion) - 3.3 * CLOCK_PERIOD
+        rise = conversion_start(conversion) - RELEASE_LEAD
         points += [(fall, 1.2), (fall + 2e-9, 0.0), (rise, 0.0), (rise + 2e-9, 1.2)]
     return " ".join(f"{time:.9g} {value:g}" for time, value in points)
+
+
+# The clock rises in 2 ns and then falls for the rest of the cycle, so the falling edge, which
+# drives nothing analog, sets no breakpoint. It is a PWL because a pulse source folds a time
+# point a few ULPs short of its period's start into the previous period and then never asks for
+# the ramp's end, which stepped over one rising edge in six.
+def clock_points(stop):
+    points = [(0.0, 0.0)]
+    edge = CLOCK_START
+    while edge < stop:
+        points += [(edge, 0.0), (edge + CLOCK_RISE, 1.2)]
+        edge += CLOCK_PERIOD
+    points.append((edge, 0.0))
+    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 
 def digital_names(prefix, bits):
     return [f"{prefix}_{name}" for name in bits]
 
 
-# KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three. A 1 Tohm shunt on
-# every node, which a floating comparator gate (150 fF) would need 150 ms to feel, lets the
-# operating point converge and kept a strobe from stopping a run with "timestep too small"
-OPTIONS = ".option klu reltol=1e-3 rshunt=1e12"
+# KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three, and trapezoidal
+# integration took 15 % fewer Newton iterations than gear in the same deck. A 1 Tohm shunt on every node,
+# which a floating comparator gate (150 fF) would need 150 ms to feel, lets the operating point
+# converge and kept a strobe from stopping a run with "timestep too small"
+OPTIONS = ".option method=trap klu reltol=1e-3 rshunt=1e12"
 
-# a run that still stops on a time step is run again with these, in turn
-RETRY_OPTIONS = [".option klu reltol=5e-4 rshunt=1e12", ".option klu rshunt=1e12"]
+# a run that still stops on a time step is run again with these, in turn; the last one keeps
+# the kit's own gear and reltol from the header
+RETRY_OPTIONS = [".option method=trap klu reltol=5e-4 rshunt=1e12", ".option klu rshunt=1e12"]
+
+# average branch currents of the last conversion, as the deck measures them
+CURRENTS = {"supply": "vdd#branch", "drivers": "vdd_logic#branch", "reference": "vdd_reference#branch",
+            "vrefp": "vrefp_source#branch", "vrefn": "vrefn_source#branch"}
 
 # conversions a process: the chunks of one run go side by side, each from its own start
 CHUNK = 2
 
 
-def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None):
+def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None, early=0):
     """Return the bench circuit (without models and cells) for the inputs; reset, if
     given, is a (cycle, conversion) pair: rst_n falls at that cycle of conversion 0 and
     rises just before that conversion starts. drift, if given, is the voltage that holds
     the CMFB control node while the operating point is found, so that the CMFB capacitors
     start with a wrong charge, as after leakage in a long reset, and the reset is then
-    released just before start."""
+    released just before start. early raises start that many clock cycles sooner, on
+    another phase of the idle CMFB refresh; the conversions keep their times."""
+    check_early(early)
     conversions = len(inputs)
-    stop = conversion_start(conversions) + 1e-6
+    first = conversion_start(0)
+    end = conversion_start(conversions)
+
+    # The recorder's falling clock crossing is often seen only at the next edge's ramp start,
+    # and the bridge passes it on 1 ns later, so the run stops 1.5 ns after that edge, before
+    # its rising crossing reaches the logic.
+    stop = end + 1.5e-9
     source_p, source_n = input_sources(inputs)
+    release = RESET_RELEASE if drift is None else first - RELEASE_LEAD
+    start_rise = first - START_LEAD - early * CLOCK_PERIOD
     trim_bits = [(trim >> bit) & 1 for bit in range(6)]
 
     lines = [
@@ -124,9 +163,9 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None):
         f"rinn vinn_ideal vinn {SOURCE_OHMS}",
         "",
         "* clock, reset and start, into the logic",
-        f"vclk clk 0 pulse(0 1.2 0.25u 2n 2n 248n {CLOCK_PERIOD:.9g})",
-        f"vrst rst_n 0 pwl({reset_points(reset, RESET_RELEASE if drift is None else DRIFT_RELEASE)})",
-        f"vstart start 0 pwl(0 0 {START_RISE:.9g} 0 {START_RISE + 2e-9:.9g} 1.2)",
+        f"vclk clk 0 pwl({clock_points(stop)})",
+        f"vrst rst_n 0 pwl({reset_points(reset, release)})",
+        f"vstart start 0 pwl(0 0 {start_rise:.9g} 0 {start_rise + 2e-9:.9g} 1.2)",
         "vlow low 0 0",
         "vhigh high 0 1.2",
     ]
@@ -176,17 +215,20 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None):
     lines += [
         ".control",
         "set num_threads=1",
-        "save xadc.outp xadc.outn vdd#branch vdd_logic#branch",
-        f"tran {TIME_STEP:.9g} {stop:.9g}",
+        "save xadc.outp xadc.outn vdd#branch vdd_logic#branch vdd_reference#branch vrefp_source#branch "
+        "vrefn_source#branch",
+        f"tran {TIME_STEP:.9g} {stop:.9g} 0 {MAX_STEP:.9g}",
         "let residue = v(xadc.outp) - v(xadc.outn)",
     ]
     for index in range(conversions):
         at = conversion_start(index) + STEP1_END_CYCLE * CLOCK_PERIOD
         lines.append(f"meas tran residue{index} find residue at={at:.9g}")
-    lines.append(f"meas tran supply avg vdd#branch from={conversion_start(0):.9g} "
-                 f"to={conversion_start(conversions):.9g}")
-    lines.append(f"meas tran drivers avg vdd_logic#branch from={conversion_start(0):.9g} "
-                 f"to={conversion_start(conversions):.9g}")
+
+    # currents over the last conversion, which follows another back to back; the first one
+    # starts with every comparator latch at its midpoint from the operating point
+    window = f"from={conversion_start(conversions - 1):.9g} to={end:.9g}"
+    for name, branch in CURRENTS.items():
+        lines.append(f"meas tran {name} avg {branch} {window}")
     lines += [
         ".endc",
     ]
@@ -214,10 +256,10 @@ def run_chunks(folder, inputs, trim, vvp, header, netlist):
     return records, measures
 
 
-def run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None):
+def run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None, early=0):
     """Simulate, and return (records, measures): the logic's conversions and the deck's measures."""
     return run_side_by_side([dict(folder=folder, inputs=inputs, trim=trim, vvp=vvp, header=header,
-                                  netlist=netlist, reset=reset, drift=drift)])[0]
+                                  netlist=netlist, reset=reset, drift=drift, early=early)])[0]
 
 
 def run_side_by_side(jobs):
@@ -228,13 +270,24 @@ def run_side_by_side(jobs):
     while None in results:
         time.sleep(1)
         for index, started in enumerate(running):
-            if results[index] is None and started[1].poll() is not None:
+            if results[index] is None and reaped(started[0][0], started[1]):
                 outcome = finish_run(*started)
                 if isinstance(outcome[0], tuple):
                     running[index] = outcome
                 else:
                     results[index] = outcome
     return results
+
+
+def reaped(folder, process):
+    """Reap the process if it has ended, adding its CPU seconds to the folder's cpu_s.txt."""
+    pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+    if pid == 0:
+        return False
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with open(folder / "cpu_s.txt", "a") as listing:
+        listing.write(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    return True
 
 
 def bench_setup(build_name):
@@ -254,22 +307,25 @@ def bench_main(name, main, errors=()):
         sys.exit(1)
 
 
-def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None, options=OPTIONS):
+def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None, early=0,
+              options=OPTIONS):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "conversions.txt").unlink(missing_ok=True)
+    if options == OPTIONS:
+        (folder / "cpu_s.txt").unlink(missing_ok=True)
     shutil.copy(vvp, folder / "logic.vvp")
     deck = folder / "converter.sp"
     deck.write_text("asscyc10 converter\n"
                     + Path(header).read_text()
                     + Path(netlist).read_text()
-                    + build(inputs, trim, "logic.vvp", reset, options, drift)
+                    + build(inputs, trim, "logic.vvp", reset, options, drift, early)
                     + ".end\n")
     log = open(folder / "ngspice.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
     done = len(inputs) - (1 if reset else 0)
-    job = (folder, inputs, trim, vvp, header, netlist, reset, drift)
+    job = (folder, inputs, trim, vvp, header, netlist, reset, drift, early)
     return job, process, log, done, options
 
 
@@ -290,7 +346,7 @@ def finish_run(job, process, log, done, options):
 
     records = read_records(folder / "conversions.txt")
     measures = read_measures(log_text, [f"residue{index}" for index in range(count)]
-                             + ["supply", "drivers"])
+                             + list(CURRENTS))
     if len(records) != done:
         raise RuntimeError(f"{len(records)} conversions recorded in {folder}, {done} expected")
     return records, measures

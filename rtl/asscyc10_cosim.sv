@@ -56,8 +56,9 @@ module asscyc10_cosim (
 `endif
 
 `ifdef ACTIVITY
-  // the activity window opens with the first conversion, as the analog current's does
+  // the activity window opens with the second conversion, as the analog current's does
   initial begin
+    @(posedge result[10]);
     @(posedge bank_a[2]);
     $dumpfile("activity.vcd");
     $dumpvars(0, ctrl);
