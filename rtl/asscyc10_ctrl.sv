@@ -150,8 +150,11 @@ module asscyc10_ctrl (
       cmp_sample <= 1'b1;
       cmp_tap    <= 1'b0;
       cmp_strobe <= 1'b0;
-      cmfb_p1    <= 1'b0;
-      cmfb_p2    <= 1'b0;
+
+      // both refresh phases on tie the sense capacitors to vcm and the sinks' bias, so a
+      // long reset leaves no leakage drift behind
+      cmfb_p1    <= 1'b1;
+      cmfb_p2    <= 1'b1;
     end else begin
       cmfb_p1 <= refresh == 2'd3;
       cmfb_p2 <= refresh == 2'd1 && !(active && n_quiet);
