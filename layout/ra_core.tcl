@@ -202,7 +202,7 @@ set reach 66.0
 set gates {top sum fb rst fbb rstb}
 set shields {shield0 shield1 shield2 shield3 shield4}
 array set bus_track {
-    fbb 0 rstb 1 vcm 2 shield3 3 outn 4 outp 5 shield4 6 vcmi 7
+    fbb 0 rstb 1 vcm 2 shield3 3 loadn 4 loadp 5 shield4 6 vcmi 7
     shield0 8 sumn 9 shield1 10 sump 11 shield2 12
 }
 array set gate_track {top 0 sum 1 fb 2 rst 3 fbb 4 rstb 5}
@@ -222,8 +222,8 @@ proc bus_y {name} {
 set row {
     nmos 0.5 0.3 1.5  top sum  sum
     nmos 0.5 0.3 4.5  top vcmi top
-    nmos 2   0.3 14   fb  out  fb
-    pmos 2   0.3 18   fb  out  fbb
+    nmos 2   0.3 14   fb  load fb
+    pmos 2   0.3 18   fb  load fbb
     nmos 1   0.3 22   fb  vcm  rst
     pmos 1   0.3 26   fb  vcm  rstb
 }
@@ -244,7 +244,7 @@ foreach bank {a b} sign {-1 1} {
                 set offset [expr {$offset + 16.0 * $shift}]
             }
             if {$source eq "sum"} {set source sum$side}
-            if {$source eq "out"} {set source out$side}
+            if {$source eq "load"} {set source load$side}
             lappend placed $kind $w $l $offset $drain $source $gate $side
         }
     }
@@ -330,11 +330,11 @@ foreach bank {a b} sign {-1 1} {
 # shared buses and rails
 set x0 [expr {$x_mid - $reach}]
 set x1 [expr {$x_mid + $reach}]
-foreach bus [concat {vcm outn outp vcmi sumn sump} $shields] {
+foreach bus [concat {vcm loadn loadp vcmi sumn sump} $shields] {
     set by [bus_y $bus]
     rect m4 $x0 [expr {$by - 0.25}] $x1 [expr {$by + 0.25}]
 }
-foreach bus {vcm outn outp vcmi} {
+foreach bus {vcm loadn loadp vcmi} {
     set by [bus_y $bus]
     tag $bus m4 $x0 [expr {$by - 0.25}] [expr {$x0 + 0.5}] [expr {$by + 0.25}]
 }
@@ -356,9 +356,9 @@ rect via3 [expr {$xg - 0.1}] [expr {$plane_top - 0.4}] [expr {$xg + 0.1}] [expr 
 # vertical metal3 trunk, in the left field or, for the clocks of the CMFB, the right
 # one, and each row reaches its trunks on metal2 bars (sources and drains below
 # the row, gates above)
-set left_field {vdd cmc vss guard0 sump guard1 sumn guard2 outp outn guard3 vcm vbp vbpc vbnc vbn tail foldp foldn srcp srcn ap an bp bn}
+set left_field {vdd cmc vss guard0 sump guard1 sumn guard2 outp outn loadp loadn guard3 vcm vbp vbpc vbnc vbn tail foldp foldn srcp srcn ap an bp bn}
 set right_field {p1b p2b cmfb_p1 cmfb_p2}
-set field_x -6.0
+set field_x -6.8
 set rows_x 14.0
 foreach net $left_field {
     set trunk_x($net) $field_x
@@ -497,12 +497,12 @@ set cmfb_rows {
         {nmos 0.3 0.3 bp cmc cmfb_p2} {nmos 0.3 0.3 bn cmc cmfb_p2}
         {nmos 0.3 0.3 ap vcm cmfb_p1} {nmos 0.3 0.3 an vcm cmfb_p1}
         {nmos 0.3 0.3 bp vbn cmfb_p1} {nmos 0.3 0.3 bn vbn cmfb_p1}
-        {nmos 0.3 0.3 ap outp cmfb_p2} {nmos 0.3 0.3 an outn cmfb_p2}
+        {nmos 0.3 0.3 ap loadp cmfb_p2} {nmos 0.3 0.3 an loadn cmfb_p2}
         {nmos 0.3 0.13 p1b vss cmfb_p1} {nmos 0.3 0.13 p2b vss cmfb_p2}
     }
     {
         {pmos 0.6 0.3 ap vcm p1b}     {pmos 0.6 0.3 an vcm p1b}
-        {pmos 0.6 0.3 ap outp p2b}    {pmos 0.6 0.3 an outn p2b}
+        {pmos 0.6 0.3 ap loadp p2b}    {pmos 0.6 0.3 an loadn p2b}
         {pmos 0.6 0.13 p1b vdd cmfb_p1} {pmos 0.6 0.13 p2b vdd cmfb_p2}
     }
 }
@@ -520,8 +520,8 @@ foreach fingers $cmfb_rows {
 # cmfb capacitors left of the trunks: top plates and bottom plates reach their
 # trunks on metal4 stubs
 set caps {
-    12.9 -20.0 150.0 cmc outp
-    12.9 -20.0 170.0 cmc outn
+    12.9 -20.0 150.0 cmc loadp
+    12.9 -20.0 170.0 cmc loadn
     6.45 -17.0 186.0 bp  ap
     6.45 -17.0 198.0 bn  an
 }
@@ -551,8 +551,8 @@ foreach {size cx cy plus minus} $caps {
     }
 }
 
-# trunks: summing nodes, outputs and vcm down to the switch buses, supplies to the rails
-foreach net {sump sumn outp outn vcm} {
+# trunks: summing nodes, output loads and vcm down to the switch buses, supplies to the rails
+foreach net {sump sumn loadp loadn vcm} {
     set by [bus_y $net]
     rect via3 [expr {$trunk_x($net) - 0.1}] [expr {$by - 0.1}] [expr {$trunk_x($net) + 0.1}] [expr {$by + 0.1}]
     trunk_reach $net $by
@@ -565,7 +565,7 @@ foreach net {vss vdd} rail [list $rail_vss $rail_vdd] {
     trunk_reach $net [expr {$rail + 0.5}]
 }
 # guard trunks beside the summing nodes and outputs, grounded through the shield buses
-set high [expr {max($trunk_high(sump), $trunk_high(sumn), $trunk_high(outp), $trunk_high(outn)) + 1.0}]
+set high [expr {max($trunk_high(sump), $trunk_high(sumn), $trunk_high(loadp), $trunk_high(loadn)) + 1.0}]
 foreach net {vss guard0 guard1 guard2 guard3} {
     foreach bus $shields {
         set by [bus_y $bus]
@@ -584,6 +584,13 @@ foreach net [concat $left_field $right_field] {
 foreach net {vbp vbpc vbnc vbn cmfb_p1 cmfb_p2} {
     tag $net m3 [expr {$trunk_x($net) - 0.15}] [expr {$trunk_high($net) - 0.2}] \
         [expr {$trunk_x($net) + 0.15}] [expr {$trunk_high($net) + 0.2}]
+}
+
+# the amplifier drives outp and outn alone; the level above joins them to loadp
+# and loadn, so a loop bench can break the loop between the two
+foreach net {outp outn} {
+    tag $net m3 [expr {$trunk_x($net) - 0.15}] [expr {$trunk_low($net) - 0.2}] \
+        [expr {$trunk_x($net) + 0.15}] [expr {$trunk_low($net) + 0.2}]
 }
 
 tag vss m4 -10.0 -8.0 -9.0 -7.0

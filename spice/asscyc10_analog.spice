@@ -17,7 +17,7 @@ xcore
 + botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7
 + botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
 + botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7
-+ outp outn vcmi vcm vbn vbp vbpc vbnc
++ outp outn outp outn vcmi vcm vbn vbp vbpc vbnc
 + a_top a_sum a_fb a_rst b_top b_sum b_fb b_rst cmfb_p1 cmfb_p2 vdd vss ra_core
 
 xswitchesa vinp vinn outp outn vrefp vrefn a_in a_out
