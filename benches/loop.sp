@@ -1,5 +1,6 @@
 * asscyc10 loop gain of the ota in the amplify-phase network
 
+.include $ROOT/spice/ra_core.spice
 .include $ROOT/spice/flash.spice
 
 vdd vdd 0 {vdd}
@@ -14,42 +15,34 @@ rinn vcm vinn 1k
 
 xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd 0 bias
 
-* ota and cmfb, inputs crossed as in ra_core
-xota gn gp outp outn cmco vbp vbpc vbnc vdd 0 ota
-xcmfb outp outn vcm vbn cmcf p1 p2 vdd 0 cmfb
-
-* bank A holds the sample and amplifies with k = 0
-xbanka
+* the core in the amplify phase: bank A holds the sample and amplifies with k = 0,
+* bank B samples the output
+xcore
 + botpa0 botpa1 botpa2 botpa3 botpa4 botpa5 botpa6 botpa7
 + botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7
-+ sump sumn outp outn vcmi vcm a_top a_sum a_fb a_rst vdd 0 cap_bank
-xswitchesa vinp vinn outp outn vrefp vrefn a_in a_out
++ botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
++ botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7
++ outp outn loadp loadn vcmi vcm vbn vbp vbpc vbnc
++ a_top a_sum a_fb a_rst b_top b_sum b_fb b_rst p1 p2 vdd 0 ra_core
+
+xswitchesa vinp vinn loadp loadn vrefp vrefn a_in a_out
 + a_dachi a_dachi a_dachi a_dachi a_daclo a_daclo a_daclo a_daclo
 + a_daclo a_daclo a_daclo a_daclo a_dachi a_dachi a_dachi a_dachi
 + botpa0 botpa1 botpa2 botpa3 botpa4 botpa5 botpa6 botpa7
 + botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7 vdd 0 bottom_switches
-
-* bank B samples the output
-xbankb
-+ botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
-+ botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7
-+ sump sumn outp outn vcmi vcm b_top b_sum b_fb b_rst vdd 0 cap_bank
-xswitchesb vinp vinn outp outn vrefp vrefn b_in b_out
+xswitchesb vinp vinn loadp loadn vrefp vrefn b_in b_out
 + b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo
 + b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo
 + botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
 + botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7 vdd 0 bottom_switches
 
 * comparators sample the output
-xflash vinp vinn outp outn vrefp vrefn vcmc cmp_in cmp_out cmp_tap cmp_sample cmp_strobe
+xflash vinp vinn loadp loadn vrefp vrefn vcmc cmp_in cmp_out cmp_tap cmp_sample cmp_strobe
 + d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 flash
 
-* wiring estimates of ra_core and asscyc10_analog
-cwire_sump sump 0 30f
-cwire_sumn sumn 0 30f
-cwire_cmc cmco 0 20f
-cwire_outp outp 0 140f
-cwire_outn outn 0 140f
+* wiring estimates of asscyc10_analog
+cwire_outp loadp 0 80f
+cwire_outn loadn 0 80f
 cwire_vinp vinp 0 80f
 cwire_vinn vinn 0 80f
 cwire_vrefp vrefp 0 100f
@@ -103,32 +96,32 @@ xbuf_cmp_strobe cmp_strobe cmp_strobe_a vdd 0 sg13g2_buf_1
 xbuf_p1 p1 p1_a vdd 0 sg13g2_buf_1
 xbuf_p2 p2 p2_a vdd 0 sg13g2_buf_1
 
-* loop breaks
-vinjp gp sump dc 0 ac 0
-vinjn gn sumn dc 0 ac 0
-vinjc cmco cmcf dc 0 ac 0
-iinjp 0 gp dc 0 ac 0
-iinjn 0 gn dc 0 ac 0
-iinjc 0 cmco dc 0 ac 0
+* loop break where the level above joins the core's outp to loadp: the injected
+* source sits between the amplifier (outp) and everything it drives (loadp)
+vinjp loadp outp dc 0 ac 0
+vinjn loadn outn dc 0 ac 0
+iinjp 0 loadp dc 0 ac 0
+iinjn 0 loadn dc 0 ac 0
 
 * bench-only dc paths: the summing nodes and cmc float in the circuit, so 1 GH inductors
-* close the loops at dc and open above a few kHz, and vdiff sets the differential output
+* from the load side of the break close the loops at dc and open above a few kHz, and
+* vdiff sets the differential output
 vdiff dnode 0 0
-esp kp 0 vol='v(outp)+v(vcmi)-v(vcm)-v(dnode)/2'
-esn kn 0 vol='v(outn)+v(vcmi)-v(vcm)+v(dnode)/2'
-lsp kp sump 1g
-lsn kn sumn 1g
-ecm kc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn)'
-lcm kc cmcf 1g
+esp kp 0 vol='v(loadp)+v(vcmi)-v(vcm)-v(dnode)/2'
+esn kn 0 vol='v(loadn)+v(vcmi)-v(vcm)+v(dnode)/2'
+lsp kp xcore.sump 1g
+lsn kn xcore.sumn 1g
+ecm kc 0 vol='(v(loadp)+v(loadn))/2-v(vcm)+v(vbn)'
+lcm kc xcore.cmc 1g
 
 .control
 set num_threads=1
-save outp outn gp gn sump sumn cmco cmcf vinjp#branch vinjn#branch vinjc#branch
+save outp outn loadp loadn xcore.sump xcore.sumn vinjp#branch vinjn#branch
 
 * dc gain over the output swing
 dc vdiff -0.5 0.5 0.005
 let outd = v(outp)-v(outn)
-let ind = v(gn)-v(gp)
+let ind = v(xcore.sumn)-v(xcore.sump)
 let gain = deriv(outd)/deriv(ind)
 meas dc gain_lo find gain when outd=-0.45
 meas dc gain_hi find gain when outd=0.45
@@ -142,7 +135,7 @@ alter vinjp acmag=0.5
 alter vinjn acmag=0.5
 alter vinjn acphase=180
 ac dec 40 100 1g
-let tv = -(v(sump)-v(sumn))/(v(gp)-v(gn))
+let tv = -(v(outp)-v(outn))/(v(loadp)-v(loadn))
 alter vinjp acmag=0
 alter vinjn acmag=0
 alter iinjp acmag=0.5
@@ -171,13 +164,18 @@ end
 * common-mode loop through the cmfb
 alter iinjp acmag=0
 alter iinjn acmag=0
-alter vinjc acmag=1
+alter iinjn acphase=0
+alter vinjp acmag=0.5
+alter vinjn acmag=0.5
+alter vinjn acphase=0
 ac dec 40 100 1g
-let tv = -v(cmcf)/v(cmco)
-alter vinjc acmag=0
-alter iinjc acmag=1
+let tv = -(v(outp)+v(outn))/(v(loadp)+v(loadn))
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=0.5
+alter iinjn acmag=0.5
 ac dec 40 100 1g
-let iy = i(vinjc)
+let iy = i(vinjp)+i(vinjn)
 let ti = iy/(1-iy)
 let tv = ac3.tv
 let tcm = (tv*ti-1)/(tv+ti+2)
