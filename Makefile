@@ -7,7 +7,7 @@ STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv
 
-.PHONY: all netlists layout lvs-netlist logic unit rtl-tests gates-check test convert clean
+.PHONY: all netlists layout layout-png lvs-netlist logic unit rtl-tests gates-check test convert clean
 
 all: netlists logic layout convert
 
@@ -26,6 +26,14 @@ build/layout/ra_core.gds: layout/ra_core.tcl
 	@mkdir -p build/layout; rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ra_core.tcl > build/layout/ra_core.log 2>&1 || { tail build/layout/ra_core.log; exit 1; }
 	@test -s $@ || { echo "no GDS in $@"; exit 1; }
+
+# picture of the drawn core for the documents, committed with its script
+PYTHON_EXE  ?= python3
+
+layout-png: doc/ra_core_layout.png
+
+doc/ra_core_layout.png: build/layout/ra_core.gds layout/render_png.py
+	$(PYTHON_EXE) layout/render_png.py $< $@
 
 # netlist of the drawn core for LVS: the design netlists less their wiring estimates
 # (capacitors named cwire), which the layout replaces
