@@ -111,14 +111,19 @@ iinjp 0 gp dc 0 ac 0
 iinjn 0 gn dc 0 ac 0
 iinjc 0 cmco dc 0 ac 0
 
+* an unloaded copy of the bias gives the dc paths their vcmi and vbn, because an off
+* top-plate switch between a summing node and vcmi closes a positive loop through them
+iref_copy vdd iref_copy 1u
+xbias_copy iref_copy vbp_copy vbpc_copy vbnc_copy vbn_copy vcmi_copy vcmc_copy vdd 0 bias
+
 * bench-only dc paths: the summing nodes and cmc float in the circuit, so 1 GH inductors
 * close the loops at dc and open above a few kHz, and vdiff sets the differential output
 vdiff dnode 0 0
-esp kp 0 vol='v(outp)+v(vcmi)-v(vcm)-v(dnode)/2'
-esn kn 0 vol='v(outn)+v(vcmi)-v(vcm)+v(dnode)/2'
+esp kp 0 vol='v(outp)+v(vcmi_copy)-v(vcm)-v(dnode)/2'
+esn kn 0 vol='v(outn)+v(vcmi_copy)-v(vcm)+v(dnode)/2'
 lsp kp sump 1g
 lsn kn sumn 1g
-ecm kc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn)'
+ecm kc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn_copy)'
 lcm kc cmcf 1g
 
 .control
