@@ -107,13 +107,18 @@ xbuf_cmp_strobe cmp_strobe cmp_strobe_a vdd 0 sg13g2_buf_1
 xbuf_p1 p1 p1_a vdd 0 sg13g2_buf_1
 xbuf_p2 p2 p2_a vdd 0 sg13g2_buf_1
 
+* an unloaded copy of the bias gives the dc paths their vcmi and vbn, because an off
+* top-plate switch between a summing node and vcmi closes a positive loop through them
+iref_copy vdd iref_copy 1u
+xbias_copy iref_copy vbp_copy vbpc_copy vbnc_copy vbn_copy vcmi_copy vcmc_copy vdd 0 bias
+
 * bench-only dc paths: the summing nodes and cmc float in the circuit, so 1 PH inductors
 * hold them at dc and open far below the noise band
-esp kp 0 vol='v(outp)+v(vcmi)-v(vcm)'
-esn kn 0 vol='v(outn)+v(vcmi)-v(vcm)'
+esp kp 0 vol='v(outp)+v(vcmi_copy)-v(vcm)'
+esn kn 0 vol='v(outn)+v(vcmi_copy)-v(vcm)'
 lsp kp sump 1e15
 lsn kn sumn 1e15
-ecm kc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn)'
+ecm kc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn_copy)'
 lcm kc cmc 1e15
 
 * unit capacitor at this corner

@@ -1,7 +1,9 @@
 * asscyc10 bias, ota and cmfb start-up from a supply ramp
 
 vdd vdd 0 pwl(0 0 2u {vdd})
-iref vdd iref 1u
+* the bench reference runs from the same supply: its 1 uA rises with the ramp and needs
+* 50 mV of compliance, so the bias must start from a reference that is still coming up
+biref vdd iref i='1u*min(1, v(vdd)/{vdd})*min(1, max(0, v(vdd, iref))/0.05)'
 vcm vcm 0 0.6
 vrefp vrefp 0 1.0
 vrefn vrefn 0 0.2
@@ -63,7 +65,8 @@ cwon outn 0 100f
 
 .control
 set num_threads=1
-save outp outn cmc vcmi vcmc @n.xota.xmt.nsg13_lv_pmos[ids] @n.xota.xm3.nsg13_lv_pmos[ids] @n.xota.xm4.nsg13_lv_pmos[ids]
+save outp outn cmc vbp vbpc vbnc vbn vcmi vcmc vdd
++ @n.xota.xmt.nsg13_lv_pmos[ids] @n.xota.xm3.nsg13_lv_pmos[ids] @n.xota.xm4.nsg13_lv_pmos[ids]
 + @n.xota.xm9.nsg13_lv_nmos[ids] @n.xota.xm10.nsg13_lv_nmos[ids] @n.xbias.xmn1.nsg13_lv_nmos[ids]
 + @n.xbias.xmn2.nsg13_lv_nmos[ids] @n.xbias.xmp3.nsg13_lv_pmos[ids] @n.xbias.xmp4.nsg13_lv_pmos[ids]
 + @n.xbias.xmp6.nsg13_lv_pmos[ids]
@@ -71,9 +74,9 @@ tran 5n 40u 0 20n
 
 linearize
 
-* settling of every branch current
-* the switched cmfb leaves a ripple of a few per cent on the sinks, so every current is
-* sampled once a refresh period, 50 ns before p1 rises, and compared with its last sample
+* every branch current and every bias voltage, sampled once a refresh period
+* the switched cmfb leaves a ripple of a few per cent on the sinks, so each quantity is
+* sampled 50 ns before p1 rises and compared with its last sample
 let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
 let srcp = @n.xota.xm3.nsg13_lv_pmos[ids]
 let srcn = @n.xota.xm4.nsg13_lv_pmos[ids]
@@ -84,16 +87,42 @@ let bvbpc = @n.xbias.xmn2.nsg13_lv_nmos[ids]
 let bvbnc = @n.xbias.xmp3.nsg13_lv_pmos[ids]
 let bvbn = @n.xbias.xmp4.nsg13_lv_pmos[ids]
 let bstr = @n.xbias.xmp6.nsg13_lv_pmos[ids]
+let outcm = (v(outp)+v(outn))/2
+let headp = v(vdd)-v(vbp)
+let headpc = v(vdd)-v(vbpc)
+let bvbnc_v = v(vbnc)
+let bvbn_v = v(vbn)
+let vcmi_v = v(vcmi)
+let vcmc_v = v(vcmc)
 let points = 400
 let time_us = 0
 let ripple_pct = 0
+let dead = 0
+
+* currents settle to 1 %, and each must reach half its design value
+let designs = vector(10)
+let designs[0] = 5.4e-6
+let designs[1] = 1.3e-6
+let designs[2] = 1.3e-6
+let designs[3] = 4e-6
+let designs[4] = 4e-6
+let designs[5] = 0.4e-6
+let designs[6] = 0.2e-6
+let designs[7] = 0.2e-6
+let designs[8] = 0.4e-6
+let designs[9] = 0.4e-6
+let k = 0
 foreach current tail srcp srcn sinkp sinkn bvbp bvbpc bvbnc bvbn bstr
-  let present = $current
+  let present = abs($current)
   let final = present[points*19+90]
+  if final < 0.5*designs[k]
+    echo "$current ends at $&final A, under half its design current"
+    let dead = dead+1
+  end
   let period = 1
   while period < 19
     let sample = present[points*period+90]
-    if abs(sample-final) > 0.01*abs(final)
+    if abs(sample-final) > 0.01*final
       if 2*period+2.45 > time_us
         let time_us = 2*period+2.45
       end
@@ -101,10 +130,60 @@ foreach current tail srcp srcn sinkp sinkn bvbp bvbpc bvbnc bvbn bstr
     let period = period+1
   end
   let last = present[points*19,points*20-1]
-  if 100*(vecmax(last)-vecmin(last))/abs(final) > ripple_pct
-    let ripple_pct = 100*(vecmax(last)-vecmin(last))/abs(final)
+  if 100*(vecmax(last)-vecmin(last))/final > ripple_pct
+    let ripple_pct = 100*(vecmax(last)-vecmin(last))/final
   end
+  let k = k+1
 end
-print time_us ripple_pct
+
+* voltages settle to 1 % like the currents, the output common mode to 2 mV, its own
+* tolerance, and each must end inside its window: the common mode within 20 mV of vcm,
+* vcmi and vcmc near their targets, and every bias gate at least 0.1 V from its rail
+let lows = vector(7)
+let highs = vector(7)
+let lows[0] = 0.58
+let highs[0] = 0.62
+let lows[1] = 0.1
+let highs[1] = {vdd}
+let lows[2] = 0.1
+let highs[2] = {vdd}
+let lows[3] = 0.1
+let highs[3] = {vdd}
+let lows[4] = 0.1
+let highs[4] = {vdd}
+let lows[5] = 0.2
+let highs[5] = 0.45
+let lows[6] = 0.45
+let highs[6] = 0.85
+let k = 0
+foreach voltage outcm headp headpc bvbnc_v bvbn_v vcmi_v vcmc_v
+  let present = $voltage
+  let final = present[points*19+90]
+  let tolerance = 0.01*abs(final)
+  if k = 0
+    let tolerance = 2e-3
+  end
+  if final < lows[k] | final > highs[k]
+    echo "$voltage ends at $&final V, outside its window"
+    let dead = dead+1
+  end
+  let period = 1
+  while period < 19
+    let sample = present[points*period+90]
+    if abs(sample-final) > tolerance
+      if 2*period+2.45 > time_us
+        let time_us = 2*period+2.45
+      end
+    end
+    let period = period+1
+  end
+  let k = k+1
+end
+
+if dead = 0
+  print time_us ripple_pct
+else
+  echo "bias did not start: $&dead quantities outside their windows, so time_us is not printed"
+end
 .endc
 .end
