@@ -39,24 +39,24 @@ C {lab_pin.sym} 2220 230 0 0 {name=l21 lab=vbpc}
 C {lab_pin.sym} 2220 170 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 2180 200 0 0 {name=l23 lab=vbpc}
 C {lab_pin.sym} 2220 200 0 0 {name=l24 lab=vdd}
-T {narrow long diode sets about 0.14 V across the ota sources at 105 C} 2240 240 0 0 0.2 0.2 {}
+T {narrow long diode shares 0.255 V about equally between ota source and cascode at 105 C} 2240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP3 l=1u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 530 0 0 {name=l25 lab=vbnc}
 C {lab_pin.sym} 220 470 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 180 500 0 0 {name=l27 lab=vbp}
 C {lab_pin.sym} 220 500 0 0 {name=l28 lab=vdd}
 T {0.2 uA into the nmos cascode bias} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=MN3 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MN3 l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l29 lab=vbnc}
 C {lab_pin.sym} 620 530 0 0 {name=l30 lab=nc}
 C {lab_pin.sym} 580 500 0 0 {name=l31 lab=vbnc}
 C {lab_pin.sym} 620 500 0 0 {name=l32 lab=vss}
-T {thick oxide at the density of the ota cascode} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=RN w=0.5u l=1760u model=rppd body=vss spiceprefix=X b=0 m=1
+T {cascode density of the ota cascode} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=RN w=0.5u l=1880u model=rppd body=vss spiceprefix=X b=0 m=1
 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 1000 470 0 0 {name=l33 lab=nc}
 C {lab_pin.sym} 1000 530 0 0 {name=l34 lab=vss}
-T {0.95 Mohm puts the fold nodes at 0.16 to 0.21 V over corners} 1040 540 0 0 0.2 0.2 {}
+T {1 Mohm puts the fold nodes near 0.2 V, inside the 67 mV left above both saturation voltages} 1040 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MP4 l=1u w=19.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 530 0 0 {name=l35 lab=rs}
 C {lab_pin.sym} 1420 470 0 0 {name=l36 lab=vdd}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1820 470 0 0 {name=l40 lab=rs}
 C {lab_pin.sym} 1780 500 0 0 {name=l41 lab=vbpc}
 C {lab_pin.sym} 1820 500 0 0 {name=l42 lab=vdd}
 T {replica cascode} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 500 0 0 {name=MN4 l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MN4 l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 2220 530 0 0 {name=l44 lab=rf}
 C {lab_pin.sym} 2180 500 0 0 {name=l45 lab=vbnc}

@@ -46,18 +46,18 @@ C {lab_pin.sym} 220 470 0 0 {name=l26 lab=srcn}
 C {lab_pin.sym} 180 500 0 0 {name=l27 lab=vbpc}
 C {lab_pin.sym} 220 500 0 0 {name=l28 lab=vdd}
 T {cascode, wide for a small saturation voltage} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M7 l=4u w=52u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M7 l=8u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 620 530 0 0 {name=l30 lab=foldp}
 C {lab_pin.sym} 580 500 0 0 {name=l31 lab=vbnc}
 C {lab_pin.sym} 620 500 0 0 {name=l32 lab=vss}
-T {thick-oxide cascode, ten times the lv output resistance near 0.2 V, weak inversion at 0.14 V} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=M8 l=4u w=52u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, long because lv nmos output resistance is low} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M8 l=8u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 1020 530 0 0 {name=l34 lab=foldn}
 C {lab_pin.sym} 980 500 0 0 {name=l35 lab=vbnc}
 C {lab_pin.sym} 1020 500 0 0 {name=l36 lab=vss}
-T {thick-oxide cascode, ten times the lv output resistance near 0.2 V, weak inversion at 0.14 V} 1040 540 0 0 0.2 0.2 {}
+T {cascode, long because lv nmos output resistance is low} 1040 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=M9 l=6u w=24u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 0 {name=l37 lab=foldp}
 C {lab_pin.sym} 1420 530 0 0 {name=l38 lab=vss}

@@ -61,3 +61,22 @@ Every corner meets 64 dB, the ff corner at 1.08 V by 0.04 dB. The margins above 
 | ff, 105 C, 1.32 V, wcs | +45 mV | +29 mV | 0 mV | +229 mV |
 
 The fold nodes still follow the rppd corner, 50 mV from bcs to wcs, so the sinks reach their saturation voltage only at the bcs corners. The PMOS stack at 1.08 V and 105 C is 9 to 11 mV short, which is the weak-inversion limit above. The OTA draws 8.0 uA as before, and the bias current is unchanged.
+
+Attempts 1 and 2 do not stand. The specification builds the blocks from sg13_lv devices, and the sg13_hv_nmos cascodes leave that set, so the schematic returned to lv cascodes.
+
+## Attempt 3: lv cascodes, fold nodes and PMOS share
+
+With lv NMOS cascodes and bias replicas as before, RN went from 1630 to 1880 um and MP2 from L = 4 to 3 um. The fold nodes then sit near 0.2 V, inside the 67 mV that the lv cascode (0.146 V) and the sink (0.162 V) leave at 0.375 V output, and the PMOS source and cascode each get about half of the 0.255 V at 1.08 V.
+
+| Corner | gain_swing_db | gain_db | pm_deg | pm_cm_deg |
+|---|---|---|---|---|
+| typical | 63.1 | 63.6 | 87.9 | 80.8 |
+| slow_cold | 64.6 | 65.1 | 92.3 | 83.8 |
+| slow_hot | 58.7 | 60.7 | 88.7 | 81.3 |
+| fast_hot | 58.1 | 59.5 | 87.5 | 81.1 |
+
+Longer sinks (32/8 um in place of 24/6 um, with the replica MN5 scaled alike) added 0.4 dB at slow_hot (59.1 dB) and cut the common-mode loop's unity-gain frequency from 1.2 to 0.77 MHz, so they were not kept.
+
+## Where it stands
+
+The row misses at typical, slow_hot and fast_hot. The best figures on lv devices are those of attempt 3. An sg13_lv_nmos cascode reaches a gm/gds of about 50 at any length from 2 to 16 um in weak inversion (1.2 uA, 0.2 to 0.4 V), and the lv sink near 0.2 V has about 0.5 MOhm, so the NMOS side of the output stays near 25 MOhm against the 32 MOhm that 64 dB needs with 49 uS of input gm at slow_hot. Closing the gap on lv devices needs gain boosting of the NMOS cascodes, whose auxiliary amplifiers need their own current and a fold-node level that tracks over the corners, or more of the 8 uA in the input pair.
