@@ -8,15 +8,23 @@ comparator thresholds of the flash
 * supplies and references
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp_source refp 0 1.0
-rrefp refp vrefp 10
-crefp vrefp 0 10p
-vrefn_source refn 0 0.2
-rrefn refn vrefn 10
-crefn vrefn 0 10p
-vcmc_source cm 0 0.55
-rcmc cm vcmc 10k
-ccmc vcmc 0 1p
+
+* bench references: a 10 Ohm buffer, 10 nF on the board, then 100 Ohm of pad and wiring
+* to the pins, as the converter bench's references, with the pin wire estimate
+vrefp_source refp_buffer 0 1.0
+rrefp_buffer refp_buffer refp_board 10
+crefp_board refp_board 0 10n
+rrefp refp_board vrefp 100
+cwire_vrefp vrefp 0 100f
+vrefn_source refn_buffer 0 0.2
+rrefn_buffer refn_buffer refn_board 10
+crefn_board refn_board 0 10n
+rrefn refn_board vrefn 100
+cwire_vrefn vrefn 0 100f
+
+* the comparator common mode from the bias block, fed by the bench reference current
+iref vdd iref 1u
+xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd vss bias
 
 * signal, one slot of 3 us for each comparator after a first slot that warms up the latches,
 * common mode 20 mV above vcm
@@ -76,6 +84,10 @@ let high = ideal + span
 let decided = 0*index
 let undecided = 0
 let aborted = 0
+let unread = 0
+let points = 0
+let finished = 0
+let attempt = 0
 let iteration = 0
 while iteration < 7
   let middle = (low + high)/2
@@ -98,9 +110,27 @@ while iteration < 7
   reset
   tran 100n 27u
 
-  * a transient stopped early leaves every later decision unread
+  * a transient stopped by the time step runs again at a looser, then a tighter reltol
   let points = length(time)
   let finished = time[points - 1]
+  let attempt = 0
+  while finished < 26.99e-6 & attempt < 2
+    echo "transient stopped at $&finished s, run again"
+    destroy all
+    if attempt = 0
+      option reltol=5e-4
+    else
+      option reltol=2e-5
+    end
+    reset
+    tran 100n 27u
+    let points = length(time)
+    let finished = time[points - 1]
+    let attempt = attempt + 1
+  end
+  option reltol=1e-4
+
+  * a transient stopped early leaves every later decision unread
   if finished < 26.99e-6
     let aborted = aborted + 1
   end
@@ -131,8 +161,20 @@ while iteration < 7
   let level[5] = level5
   let level[6] = level6
   let level[7] = level7
-  let supply = 0
+  let supply = -1
   meas tran supply find v(vdd) at=1u
+
+  * a level or supply still at -1 was not measured, and voids the run
+  let j = 0
+  while j < 8
+    if level[j] < -0.5
+      let unread = unread + 1
+    end
+    let j = j + 1
+  end
+  if supply < 0.5
+    let unread = unread + 1
+  end
 
   * a high decision puts the threshold below the middle
   let j = 0
@@ -167,8 +209,8 @@ while j < 8
   let j = j + 1
 end
 let width_mv = 1000*(high[0] - low[0])
-echo "search width $&width_mv mV, $&stuck at an end, $&undecided undecided, $&aborted transients stopped early"
-if stuck + undecided + aborted = 0
+echo "search width $&width_mv mV, $&stuck at an end, $&undecided undecided, $&aborted transients stopped early, $&unread measures failed"
+if stuck + undecided + aborted + unread = 0
   let t0 = threshold[0]
   let t1 = threshold[1]
   let t2 = threshold[2]
