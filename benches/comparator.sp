@@ -110,7 +110,8 @@ while iteration < 7
   reset
   tran 100n 27u
 
-  * a transient stopped by the time step runs again at a looser, then a tighter reltol
+  * a transient stopped by the time step runs again on a finer step at a looser reltol,
+  * then with trapezoidal integration
   let points = length(time)
   let finished = time[points - 1]
   let attempt = 0
@@ -119,16 +120,18 @@ while iteration < 7
     destroy all
     if attempt = 0
       option reltol=5e-4
+      reset
+      tran 20n 27u
     else
-      option reltol=2e-5
+      option reltol=1e-4 method=trap
+      reset
+      tran 100n 27u
     end
-    reset
-    tran 100n 27u
     let points = length(time)
     let finished = time[points - 1]
     let attempt = attempt + 1
   end
-  option reltol=1e-4
+  option reltol=1e-4 method=gear
 
   * a transient stopped early leaves every later decision unread
   if finished < 26.99e-6
