@@ -5,8 +5,18 @@ bank bottom-plate sampling, top-plate charge injection and dac step
 * supplies and references
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp vrefp 0 1.0
-vrefn vrefn 0 0.2
+* bench references: a 10 Ohm buffer, 10 nF on the board, then 100 Ohm of pad and wiring
+* to the pins, as the converter bench's references, with the pin wire estimate
+vrefp_source refp_buffer 0 1.0
+rrefp_buffer refp_buffer refp_board 10
+crefp_board refp_board 0 10n
+rrefp refp_board vrefp 100
+cwire_vrefp vrefp 0 100f
+vrefn_source refn_buffer 0 0.2
+rrefn_buffer refn_buffer refn_board 10
+crefn_board refn_board 0 10n
+rrefn refn_board vrefn 100
+cwire_vrefn vrefn 0 100f
 vcm vcm 0 0.6
 
 * input behind 1 kohm each side

@@ -1,13 +1,13 @@
 comparator decision time and current
-.param vcmc_level=0.55
 
 * supplies, the comparator has its own
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdd_comparator vdd_comparator 0 {vdd}
-vcmc_source cm 0 {vcmc_level}
-rcmc cm vcmc 10k
-ccmc vcmc 0 1p
+
+* the comparator common mode from the bias block, fed by the bench reference current
+iref vdd iref 1u
+xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd vss bias
 
 * taps for the +0.1 V threshold, at the ladder's middle impedance
 vtapp_source tp 0 0.65

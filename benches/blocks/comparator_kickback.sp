@@ -4,15 +4,22 @@ comparator kickback into the ladder
 * supplies and references
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp_source refp 0 1.0
-rrefp refp vrefp 10
-crefp vrefp 0 10p
-vrefn_source refn 0 0.2
-rrefn refn vrefn 10
-crefn vrefn 0 10p
-vcmc_source cm 0 0.55
-rcmc cm vcmc 10k
-ccmc vcmc 0 1p
+* bench references: a 10 Ohm buffer, 10 nF on the board, then 100 Ohm of pad and wiring
+* to the pins, as the converter bench's references, with the pin wire estimate
+vrefp_source refp_buffer 0 1.0
+rrefp_buffer refp_buffer refp_board 10
+crefp_board refp_board 0 10n
+rrefp refp_board vrefp 100
+cwire_vrefp vrefp 0 100f
+vrefn_source refn_buffer 0 0.2
+rrefn_buffer refn_buffer refn_board 10
+crefn_board refn_board 0 10n
+rrefn refn_board vrefn 100
+cwire_vrefn vrefn 0 100f
+
+* the comparator common mode from the bias block, fed by the bench reference current
+iref vdd iref 1u
+xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd vss bias
 
 * signal, one slot of 3 us for each comparator after a first slot that warms up the latches,
 * common mode 20 mV above vcm
