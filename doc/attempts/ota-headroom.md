@@ -74,9 +74,24 @@ With lv NMOS cascodes and bias replicas as before, RN went from 1630 to 1880 um 
 | slow_cold | 64.6 | 65.1 | 92.3 | 83.8 |
 | slow_hot | 58.7 | 60.7 | 88.7 | 81.3 |
 | fast_hot | 58.1 | 59.5 | 87.5 | 81.1 |
+| ss, -40 C, 1.32 V | 65.0 | 65.3 | 88.0 | 80.0 |
+| ff, 105 C, 1.08 V, bcs | 57.4 | 59.6 | 87.6 | 81.4 |
+| ss, 105 C, 1.08 V, bcs | 57.6 | 59.3 | 88.3 | 82.4 |
+| ff, 105 C, 1.32 V, wcs | 57.5 | 59.9 | 87.8 | 80.1 |
 
-Longer sinks (32/8 um in place of 24/6 um, with the replica MN5 scaled alike) added 0.4 dB at slow_hot (59.1 dB) and cut the common-mode loop's unity-gain frequency from 1.2 to 0.77 MHz, so they were not kept.
+The margins above the model's vdss at +0.45 V output are:
+
+| Corner | sinks | NMOS cascode at 0.375 V | PMOS source at 0.825 V | PMOS cascode at 0.825 V |
+|---|---|---|---|---|
+| typical | +63 mV | +66 mV | +2 mV | +159 mV |
+| slow_hot | +45 mV | +24 mV | +2 mV | -11 mV |
+| fast_hot | +23 mV | +44 mV | 0 mV | +229 mV |
+| ff, 105 C, 1.08 V, bcs | +17 mV | +50 mV | -3 mV | -8 mV |
+| ss, 105 C, 1.08 V, bcs | +8 mV | +60 mV | +2 mV | -11 mV |
+| ff, 105 C, 1.32 V, wcs | +62 mV | +4 mV | 0 mV | +230 mV |
+
+Every device of the NMOS side is saturated, so the lv gain at the swing ends is now set by the devices' output resistance, not by headroom. Longer sinks (32/8 um in place of 24/6 um, with the replica MN5 scaled alike) added 0.4 dB at slow_hot (59.1 dB) and cut the common-mode loop's unity-gain frequency from 1.2 to 0.77 MHz, so they were not kept.
 
 ## Where it stands
 
-The row misses at typical, slow_hot and fast_hot. The best figures on lv devices are those of attempt 3. An sg13_lv_nmos cascode reaches a gm/gds of about 50 at any length from 2 to 16 um in weak inversion (1.2 uA, 0.2 to 0.4 V), and the lv sink near 0.2 V has about 0.5 MOhm, so the NMOS side of the output stays near 25 MOhm against the 32 MOhm that 64 dB needs with 49 uS of input gm at slow_hot. Closing the gap on lv devices needs gain boosting of the NMOS cascodes, whose auxiliary amplifiers need their own current and a fold-node level that tracks over the corners, or more of the 8 uA in the input pair.
+The row misses at typical, slow_hot, fast_hot and at the three hot crossed corners. The best figures on lv devices are those of attempt 3. An sg13_lv_nmos cascode reaches a gm/gds of about 50 at any length from 2 to 16 um in weak inversion (1.2 uA, 0.2 to 0.4 V), and the lv sink near 0.2 V has about 0.5 MOhm, so the NMOS side of the output stays near 25 MOhm against the 32 MOhm that 64 dB needs with 49 uS of input gm at slow_hot. Closing the gap on lv devices needs gain boosting of the NMOS cascodes, whose auxiliary amplifiers need their own current and a fold-node level that tracks over the corners, or more of the 8 uA in the input pair.
