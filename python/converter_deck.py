@@ -316,11 +316,13 @@ def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None
         (folder / "cpu_s.txt").unlink(missing_ok=True)
     shutil.copy(vvp, folder / "logic.vvp")
     deck = folder / "converter.sp"
-    deck.write_text("asscyc10 converter\n"
-                    + Path(header).read_text()
-                    + Path(netlist).read_text()
-                    + build(inputs, trim, "logic.vvp", reset, options, drift, early)
-                    + ".end\n")
+    cells = Path(netlist).read_text()
+    circuit = build(inputs, trim, "logic.vvp", reset, options, drift, early)
+
+    # a drawn core comes extracted in the netlist, in place of the schematic levels
+    if re.search(r"(?im)^\.subckt\s+ra_core\s", cells):
+        circuit = circuit.replace(f".include {ROOT}/spice/ra_core.spice\n", "")
+    deck.write_text("asscyc10 converter\n" + Path(header).read_text() + cells + circuit + ".end\n")
     log = open(folder / "ngspice.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
