@@ -12,9 +12,14 @@ xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd 0 bias
 xota sp sn outp outn cmc vbp vbpc vbnc vdd 0 ota
 xcmfb outp outn vcm vbn cmc p1 p2 vdd 0 cmfb
 
-* cmfb clocks, four cycles of 0.5 us
-vp1 p1in 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 2u)
-vp2 p2in 0 pulse(0 {vdd} 1.5u 2n 2n 0.498u 2u)
+* cmfb clocks as the logic drives them: both phases on while the reset is asserted, which
+* ties the outputs to vcm and cmc to vbn, then a refresh every four cycles of 0.5 us from the
+* second and fourth clock edges after the reset is released at 3 us
+vhold hold 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
+vp1 p1pulse 0 pulse(0 {vdd} 4.5u 2n 2n 0.498u 2u)
+vp2 p2pulse 0 pulse(0 {vdd} 3.5u 2n 2n 0.498u 2u)
+bp1 p1in 0 v=max(v(hold), v(p1pulse))
+bp2 p2in 0 v=max(v(hold), v(p2pulse))
 rp1 p1in p1a 1k
 rp2 p2in p2a 1k
 xbuf1 p1 p1a vdd 0 sg13g2_buf_1
