@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - C2
      - With no refresh schedule for the CMFB, a long idle at 105 C lets leakage drift the output common mode towards a rail.
      - medium
-     - The CMFB refresh runs continuously, in idle and during conversions, with a period of four clock cycles.
+     - The CMFB refresh runs every four cycles in idle and during conversions, from the sequencer, and a reset holds both refresh phases on, which ties the sense capacitors to their refreshed voltage.
      - Built into the sequencer. A reset stops the refresh, so the recovery bench starts two conversions from a long reset that left the CMFB capacitors drifted to either rail, with the reset released 0.1 us before start, and holds each code to the second of two conversions of the same input from the usual start within 1 LSB (row drift_recovery, at typical).
    * - C3
      - Eight inputs at the segment centres all leave the same first-step residue, so a trim error of 2 % reads as offset and the INL looks perfect.
@@ -77,15 +77,60 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - The DC inputs sit 0.26 to 0.38 LSB off their code centres, and the converter bench prints the INL of the unrounded values at 1/8 LSB beside inl_lsb. The recovery rows compare unrounded values.
      - ``tests/test_linearity.py`` sees both errors at their size; converter.inl_fine_lsb at every corner.
+   * - R11
+     - Nine free segment offsets absorb any DAC level error and are never printed, so alternating ±3 mV levels read error_mv 0.0.
+     - medium
+     - The residue fit prints each segment's offset against the mean of the nine, divided by the fitted gain, in LSB at the input (residue.dac_level_lsb and one figure a segment).
+     - ``tests/test_residue_fit.py`` reports alternating ±3 mV levels as -0.427 and +0.533 LSB (their mean is one third of a millivolt) and a pure OTA offset as zero.
    * - R12
      - Without noise the procedure returns word 2 where 3 is right at stage gain 3.987. Every conversion of a tester input repeats one quantization error of the sixth decision, up to 1/16 LSB, so the fitted step misses by up to two words over the range of stage gains.
      - medium
      - The tester applies each input as a staircase of 16 levels 1/64 LSB apart, which spreads the quantization error evenly over each input.
      - ``tests/test_trim.py``: word 3 at gain 3.987 without noise, 41 gains from 3.9 to 4.1 within 0.75 word, and 100 noise seeds at 0.3 LSB rms with their share within one word printed and the misses listed.
+   * - R13
+     - At slow_hot with 0.825 V on one output the PMOS cascode has 0.104 V against 0.133 V, and the sinks sit at an rppd drop that falls with bcs resistors, so the OTA gain at ±0.45 V output is 56 to 58 dB at the hot corners.
+     - medium
+     - The fold nodes were raised to about 0.2 V and the PMOS stack's voltage shared evenly, which saturates the sinks and NMOS cascodes at every hot corner. Weak-inversion PMOS devices need 0.13 V each whatever their width, so the stack stays about 10 mV short at 1.08 V and 105 C, and lv NMOS cascodes cap the gain near 59 dB there. Thick-oxide cascodes met 64 dB everywhere but leave the specification's device set.
+     - loop.gain_swing_db at every corner and at the crossed corners, three attempts in doc/attempts/ota-headroom.md; the shortfall is listed in signoff/pending. residue_error holds at every corner.
+   * - R14
+     - An ideal 1 uA reference feeds iref from zero supply and the bench times only currents, so a dead bias cannot fail the row.
+     - medium
+     - The reference current rises with the supply and needs 50 mV of compliance, and the bench waits for every bias voltage, vcmi, vcmc and the output common mode, each of which must end inside its window.
+     - The startup bench. A copy with the reference current at zero printed no figure (run once outside CI). The row now misses 20 us and is listed.
+   * - R15
+     - The loop bench's dc path follows v(vcmi), and an off top-plate switch closes a positive loop through it, so at ff, 105 C, 1.08 V vcmi settles at -0.53 V.
+     - medium
+     - The dc paths of the loop and noise benches take vcmi and vbn from an unloaded copy of the bias.
+     - The loop bench at the crossed corner ff, 105 C, 1.08 V gives pm 87.6 deg and pm_cm 81.4 deg.
+   * - R16
+     - The comparator benches drive vcmc through 10 kOhm where the bias presents about 0.59 MOhm, and references are ideal sources through 10 to 100 Ohm.
+     - medium
+     - The comparator benches take vcmc from the bias block, and the references come through 10 Ohm and 10 nF on the board, then 100 Ohm and the wire estimate.
+     - comparator.thr_err_mv at slow_cold and fast_hot and in three mismatch samples.
    * - R17
      - The command benches' parsers, the supply sign and recovery's worst-of have no tests, and a combiner that rounds half down passes the fast logic tests.
      - medium
      - Unit tests for each, and an Icarus bench that drives the combiner with random raw and trim words.
      - ``tests/test_benches.py``; ``tests/test_combiner.py`` compares 2,000 random words with the trim script's arithmetic and catches a planted round-half-down copy.
+   * - R18
+     - The logic current is averaged over reset, idle and two conversions and the analog current over the conversions, and the reference current is not reported.
+     - low
+     - Both currents are averaged over the second of two back-to-back conversions, whose comparators have resolved once, and the bench prints iref, vrefp and vrefn currents beside the supply figure.
+     - supply.idd_ua with analog_ua, logic_ua, iref_ua, vrefp_ua and vrefn_ua.
+   * - R19
+     - A failed measure leaves -1, which counts as a low decision, and at slow_cold and in one sample a transient stopped at a strobe, so no threshold was measured there.
+     - medium
+     - A failed measure voids the run, and a stopped transient runs again inside the deck on a finer step.
+     - comparator.thr_err_mv at slow_cold (3.75 mV) and in samples 2 and 3. Sample 1 still stops once and is listed.
+   * - R20
+     - The sign-off run takes 92 minutes, and one typical converter run costs 3,829 s of CPU with 21 of 118 rising clock edges stepped over.
+     - high
+     - The converter deck's clock is a PWL that rises in 2 ns and falls over the rest of the cycle, so every rising edge is resolved and the falling edge sets no breakpoint. It integrates with the trapezoidal method, starts three edges after the reset, and the residue deck reads at the converter's own edge with its largest step raised.
+     - doc/simulation_budget.rst and the wall time of each sign-off run.
+   * - R21
+     - A bottom-plate wire that couples 1 fF into a top plate moves a DAC level by 0.67 % of a unit, and the schematic carries no plate parasitics.
+     - medium
+     - The drawn core runs every bottom-plate wire on metal3 under a grounded metal4 shield, and the summing-node trunks between grounded guards.
+     - The C-only extraction gives at most 0.058 fF from another side's bottom-plate wire into a top plate; residue.dac_level_lsb on the extracted core.
 
 The plan's 64 dB is the OTA's DC gain, and its loop gain is 49.6 dB. The loop and noise benches need bench-only DC paths for the floating summing and CMFB nodes.

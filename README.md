@@ -2,7 +2,7 @@
 
 asscyc10 is a 10-bit, 20 kS/s cyclic ADC hard macro for the housekeeping channel of a power-management chip on IHP SG13G2. It converts a ±0.8 V differential input from a 1.2 V supply. One residue amplifier and two matched capacitor banks resolve the input in a sampling phase and five residue steps, and eight comparators decide each step.
 
-The residue amplifier uses the half-scale residue transfer characteristic with a residue gain of 4, r = 4 (v - k Vr/4) with k = -4 ... 4 and Vr = 0.8 V. Every input within ±0.8 V leaves a residue within ±0.4 V differential, half the input range, so the low-current folded-cascode OTA never works near its swing limits. The conversion control combines the six step codes with a 6-bit radix trim word, which is a pin, and a Python procedure computes that word from eight tester conversions.
+The residue amplifier uses the half-scale residue transfer characteristic with a residue gain of 4, r = 4 (v - k Vr/4) with k = -4 ... 4 and Vr = 0.8 V. Every input within ±0.8 V leaves a residue within ±0.4 V differential, half the input range, so the low-current folded-cascode OTA never works near its swing limits. The conversion control combines the six step codes with a 6-bit radix trim word, which is a pin, and a Python procedure computes that word from tester conversions on either side of the +0.1 V first-step transition.
 
 ```
                  +-------------------------- asscyc10_analog ---------------------------+
@@ -45,6 +45,20 @@ Every figure below comes from a simulation of the schematic (no layout has been 
 
 The sign-off run is a clean-clone `.ci/run` of the same circuits, whose signoff run took 96 minutes and ended SIGNOFF OPEN; its report is build/signoff/asscyc10/report.json. The CI script then failed on reading that verdict line, which doc/failures/ci-verdict-line.md describes, and the whole run was not repeated after the fix.
 
+## Residue and linearity figures
+
+The residue bench forces each first-step code in turn and steps the input so that the output moves from -0.4 to +0.4 V in every segment, five points a segment, and reads the output at the edge where bank B's top plates open, on the sequencer's refresh schedule. residue.error_mv is the largest distance of the 45 residues from one fitted stage gain with an offset for each of the nine segments, so it removes the gain error and every segment's offset. Those offsets are the DAC level errors: residue.dac_level_lsb prints the largest of them against their mean, divided by the fitted gain, in LSB at the input, and the bench prints each segment's level beside it.
+
+The converter bench converts eight DC inputs that sit 0.26 to 0.38 LSB off their code centres and leave first-step residues of alternating sign near ±0.35 and ±0.2 V. converter.inl_lsb judges the rounded codes against their best-fit line, and converter.inl_fine_lsb gives the same figure for the unrounded values at 1/8 LSB.
+
+## Layout
+
+The residue amplifier core is drawn by layout/ra_core.tcl in Magic with the kit's device generators. The 40 active units of both banks sit in one array of 10 by 7 units with a ring of dummy units, and every bank side occupies a mirrored column pair on a common centroid. Each bottom plate leaves on its own metal3 wire under a grounded metal4 shield, the summing-node trunks run between grounded guards, and the top-plate switches sit in one row at the array's top edge. The OTA input pair and the NMOS sinks are common-centroid, and no clock wire crosses the CMFB control node. The OTA output and the loads it drives (feedback switches, CMFB and the banks' output side) leave the core on separate port pairs, outp and loadp, which asscyc10_analog joins. This lets the loop bench break the loop of the extracted core.
+
+The core measures 190 by 259 um (49,196 um2). It passes the kit's DRC and LVS and is extracted with capacitance only in signoff/ra_core.toml. In that extraction another side's bottom-plate wire couples at most 0.058 fF into a top plate, against the 0.1 fF a unit that the DAC levels allow.
+
+![ra_core layout](doc/ra_core_layout.png)
+
 ## Budgets not yet met
 
 These shortfalls against the plan's block budgets are not rows of the specification, and each is recorded in doc/failures.
@@ -79,6 +93,10 @@ The output code is
 
 rounded half up and clipped to 0 ... 1023. The logic evaluates it in fixed point with 20 fractional bits, and python/trim.py repeats that arithmetic exactly.
 
+## Trim procedure
+
+The tester converts four inputs on each side of the +0.1 V first-step transition, at 30, 45, 60 and 75 mV from it. Each input is applied as a staircase of 16 levels 1/64 LSB apart, one conversion a level, because a noiseless converter would otherwise repeat one quantization error of its sixth decision in every conversion of an input and the fitted step would miss by up to two trim words. python/trim.py reads the input levels and raw words, reconstructs the unrounded value of every conversion for each trim word, fits one slope with a step at the transition, and returns the word with the smallest step. Without noise it returns the right word at stage gains from 3.9 to 4.1. With 0.3 LSB rms of input noise, four times the converter's own estimate, it lands within one word for 86 of 100 noise seeds (tests/test_trim.py). The converter bench uses one conversion an input, with no staircase.
+
 ## Conversion timing
 
 A conversion takes 100 cycles of the 2 MHz clock. Every switch enable is a register output, and a switch that must open before another closes does so at least one cycle earlier.
@@ -107,7 +125,7 @@ An asynchronous reset returns every switch to its idle state and stops the refre
 
 The project needs the `signoff` command, the project's sign-off tool, with xschem, ngspice, Icarus Verilog, Yosys and OpenSTA on the path and the IHP SG13G2 kit under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
-    make        # every view: netlists, synthesized logic, co-simulation builds; then converts two inputs at typical
+    make        # every view: netlists, synthesized logic, co-simulation builds, the core's layout; then converts two inputs at typical
     make test   # what CI runs: builds, unit tests, logic tests, then signoff run on every configuration
 
 | Path | Content |
@@ -119,4 +137,5 @@ The project needs the `signoff` command, the project's sign-off tool, with xsche
 | python/ | trim procedure, residue fit, linearity fit, converter deck builder |
 | flow/ | synthesis and OpenSTA power scripts |
 | tests/ | unit tests, logic testbenches, test cases and planted faults |
-| doc/ | design review table and notes on design failures |
+| layout/ | Magic Tcl script of the drawn residue amplifier core, and the script that draws doc/ra_core_layout.png |
+| doc/ | design review table, simulation budget, attempt records and notes on design failures |
