@@ -3,14 +3,14 @@ Simulation budget
 
 A sign-off run simulates every bench of ``signoff/asscyc10.toml`` once for each corner that one of its rows names and once for each mismatch sample at the typical corner. CI runs the whole sign-off on 8 cores within 60 minutes, which is about 7 CPU-hours for every configuration together. The converter bench is the longest run of the set, so it starts first.
 
-The CPU figures below come from the runs named in the table, each a ``signoff sim`` of one bench on the schematic at the typical corner on this machine while other simulations shared its cores. They are not taken from a sign-off report. A sign-off run replaces them with its own figures.
+The converter's CPU figures below are the ones that the converter bench printed (cpu_s, the CPU time of its ngspice processes) in a clean-clone sign-off run of every configuration on this machine, with the residue amplifier core extracted from its layout. That run is named "the sign-off run" here. The other benches print no CPU figure, so their figures come from one ``signoff sim`` of the bench at the typical corner (user and system time of the whole command), each named in the table. The wall time of the whole sign-off is given below the table.
 
 Runs and CPU time
 -----------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 34 10 12 32
+   :widths: 12 30 22 12 24
 
    * - Bench
      - Runs in one sign-off run
@@ -19,49 +19,53 @@ Runs and CPU time
      - Run that gave the CPU figure
    * - converter
      - 7: four corners, and three mismatch samples at typical
-     - 1,791 s and 2,081 s
-     - not measured yet
-     - two runs of ``signoff sim signoff/asscyc10.toml converter --corner typical --samples 0``. At commit 2f7c001: tester processes 217 to 232 s each, 887 s together, and DC processes 220 to 231 s each, 904 s together. At commit 55d3a67, whose deck stopped 0.5 ns earlier: tester processes 271 to 283 s each, 1,112 s together, and DC processes 237 to 248 s each, 968 s together
+     - 1,976 s typical, 2,826 s slow_cold, 1,975 s slow_hot, 2,125 s fast_hot; 2,017, 1,986 and 2,359 s in samples 1 to 3
+     - 15,264 s
+     - the sign-off run, extracted core
    * - residue
      - 12: four corners, and eight mismatch samples at typical
-     - not measured yet
-     - not measured yet
-     -
+     - 735 s
+     - about 8,800 s
+     - ``signoff sim`` at typical, extracted core
    * - supply
      - 1: typical
-     - 257 s
-     - 257 s
-     - ``signoff sim signoff/asscyc10.toml supply --corner typical --samples 0`` at commit 55d3a67: user and system time of the whole command, the OpenSTA power run included
+     - 272 s
+     - 272 s
+     - ``signoff sim`` at typical, schematic core, the OpenSTA power run included
+   * - recovery
+     - 1: typical, eight processes side by side
+     - 1,153 s
+     - 1,153 s
+     - ``signoff sim`` at typical, schematic core
+   * - comparator
+     - 5: slow_cold and fast_hot, and three mismatch samples at typical; 2 more for the planted comparator fault
+     - 472 s
+     - about 3,300 s
+     - ``signoff sim`` at fast_hot
+   * - loop
+     - 4: four corners
+     - under 30 s
+     - under 120 s
+     - ``signoff sim`` at typical, extracted core
    * - startup
      - 4: four corners
-     - not measured yet
-     - not measured yet
-     -
-   * - loop
-     - 8: four corners, and the four corners again for the planted cascode fault
-     - not measured yet
-     - not measured yet
-     -
-   * - comparator
-     - 5: slow_cold and fast_hot, and three mismatch samples at typical
-     - not measured yet
-     - not measured yet
-     -
+     - 10 s
+     - 40 s
+     - ``signoff sim`` at slow_cold
    * - noise
      - 4: four corners
-     - not measured yet
-     - not measured yet
+     - not measured
+     - not measured
      -
-   * - recovery
-     - 1: typical
-     - 556 s
-     - 556 s
-     - ``signoff sim signoff/asscyc10.toml recovery --corner typical --samples 0`` at commit 2f7c001: user and system time of the whole command, four processes side by side
    * - total
-     - 42
+     - 38, and two reruns for the planted fault
      -
-     - not known while five benches are unmeasured
+     - about 29,000 s, 8.1 CPU-hours
      -
+
+signoff/ra_core.toml adds the loop bench at four corners on the extracted core, the kit's DRC, LVS and a C-only extraction of the drawn core, and the planted layout fault, which LVS catches. Together they take about three minutes of wall time.
+
+In the sign-off run the signoff run of signoff/asscyc10.toml took 73 min 42 s of wall time, 3,834 s of it in the spec check's simulations and 588 s in the planted comparator fault, and that of signoff/ra_core.toml 40 s. The whole ``.ci/run`` took 74 min 44 s on 8 cores, against the 60 minutes that the plan allows. The converter runs fill seven slots of four processes each for the first half hour, so about 28 processes share the 8 cores and the residue, supply and comparator runs wait or slow down behind them.
 
 CPU time depends on how many other simulations share the cores: the two converter runs simulated the same conversions with the same raw codes, from decks that differ only in a stop 0.5 ns later, and one took 16 % more CPU time than the other. Before the changes described below, the converter bench took 2,824 s in a run of the same command and 2,403 s in a rerun of its eight decks, four side by side (tester processes 280 to 304 s each, DC processes 302 to 323 s each), on the same machine under similar load, and 3,829 s in an earlier sign-off run, in which about thirty simulations shared eight cores. Run at the same time, so that both saw the same load, the process of tester inputs +0.16 V and +0.175 V took 327 s with the earlier deck and 208 s with this one. The plan allows 1,900 s for one converter run, which one of the two runs met and the other did not. The converter at the other corners and in the mismatch samples is not measured yet, so its share of a sign-off run is not given.
 

@@ -23,27 +23,29 @@ The residue amplifier uses the half-scale residue transfer characteristic with a
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout has been drawn yet), at the corner named. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+Every figure below comes from the sign-off run, a clean-clone `.ci/run` of the circuits and benches of this version on 8 cores, which took 74 min 44 s. Its signoff run of signoff/asscyc10.toml took 73 min 42 s and ended SIGNOFF FAIL on inl_typical_mismatch, which was not on the pending list then and is now. The same run met drift_recovery, whose pending row was then removed. The run was not repeated after these two changes to the list. The converter, supply, recovery, residue and loop benches simulate the residue amplifier core extracted from its layout, and the noise, startup and comparator benches simulate schematics. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.00 LSB: all eight codes equal the ideal ones (trim word +9); the inputs sit on code centres, so this shows every code within ±0.5 LSB | converter bench, schematic, typical, in the sign-off run; 3,829 s of CPU time |
-| inl_corners | ±2 LSB | 0.00 LSB at every corner: typical (trim +9), slow_cold (+7), slow_hot (+16), fast_hot (+15) | converter bench, schematic, every corner, in the sign-off run |
-| inl_typical_mismatch | ±1 LSB | 0.45 LSB (trim +9), 0.00 LSB (+7) and 0.43 LSB (+8) in samples 1 to 3 | converter bench, schematic, three mismatch samples at typical, in the sign-off run |
-| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.347 V at typical, 0.348 V at slow_cold, 0.344 V at slow_hot and 0.345 V at fast_hot; 0.353 V in the mismatch samples | converter bench, schematic, in the sign-off run |
-| residue_error at ±0.4 V | 0.8 mV | 0.0051 mV typical, 0.0065 mV slow_cold, 0.0167 mV slow_hot, 0.257 mV fast_hot (fitted stage gain 3.966, 3.973, 3.939, 3.943); 0.006 to 0.027 mV in mismatch samples 1 to 8, with the largest residue 0.409 V | residue bench, schematic, in the sign-off run |
-| phase_margin, differential | 60 deg | 87.9 typical, 92.4 slow_cold, 88.7 slow_hot, 87.6 fast_hot | loop bench, schematic, in the sign-off run |
-| phase_margin_cm | 60 deg | 81.0 typical, 83.9 slow_cold, 81.8 slow_hot, 82.4 fast_hot | loop bench, schematic, in the sign-off run |
-| startup | 20 us | 8.45 us typical, 12.45 us slow_cold, 10.45 us slow_hot, 6.45 us fast_hot | startup bench, schematic, in the sign-off run |
-| noise, input-referred estimate | 400 uV rms | 113 typical, 100 slow_cold, 123 slow_hot, 134 fast_hot | noise bench (.noise and kT/C), schematic, in the sign-off run |
-| supply_current | 50 uA | 30.8 uA: 16.4 uA analog and drivers from the transient, 14.4 uA logic as a Liberty estimate (the stretch goal of 25 uA is missed) | supply bench: transistor run plus OpenSTA on the synthesized logic, typical, in the sign-off run |
-| comparator_threshold (project row) | 15 mV | 2.75 mV at fast_hot; not measured at slow_cold, where a transient of the search stopped with "timestep too small" at the strobe | comparator bench, schematic, slow_cold and fast_hot, vcmc 0.55 V, in the sign-off run |
-| comparator_threshold_mismatch (project row) | 15 mV | 2.75 and 3.75 mV in samples 1 and 2; not measured in sample 3, where a transient stopped in the same way | comparator bench, schematic, typical mismatch, in the sign-off run |
-| reset_recovery (project row) | 1 LSB | 1 LSB (met at the limit): code 712 after a reset in step 2, against 713 in the second of two conversions of 0.3125 V from the usual start (trim 0, which puts this input near a code edge); the first-step residues are -0.3475 V and -0.3460 V | recovery bench, schematic, typical, `signoff sim` |
-| drift_recovery (project row) | 1 LSB | 1 LSB (met at the limit): with the OTA outputs starting at either rail, the first conversion gives 712 (residues -0.3477 V and -0.3475 V), against the same reference of 713 | recovery bench, schematic, typical, `signoff sim` |
+| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.974 LSB on the rounded codes, 0.683 LSB on the unrounded values (trim word +9) | converter bench, extracted core, typical; 1,976 s of CPU |
+| inl_corners | ±2 LSB | 0.974 typical, 0.455 slow_cold (trim -1), 0.936 slow_hot (+8), 0.936 fast_hot (+9); unrounded 0.683, 0.421, 0.366, 0.391 | converter bench, extracted core, every corner |
+| inl_typical_mismatch | ±1 LSB | missed: 1.121 (trim +9), 1.026 (+7) and 0.908 LSB (+8) in samples 1 to 3; unrounded 0.711, 0.552, 0.650 | converter bench, extracted core, three mismatch samples |
+| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.354 V at typical, 0.350 V slow_cold, 0.352 V slow_hot, 0.352 V fast_hot, 0.358 V in the samples | converter bench, extracted core |
+| residue_error at ±0.4 V | 0.8 mV | 0.0093 mV typical, 0.0101 slow_cold, 0.0173 slow_hot, 0.0346 fast_hot (stage gain 3.9850, 3.9880, 3.9791, 3.9734); 0.0077 to 0.0129 mV in samples 1 to 8, largest residue 0.4038 V | residue bench, extracted core |
+| DAC levels (residue.dac_level_lsb, no row) | | 0.026 LSB typical, at most 0.032 LSB at the corners, 0.080 to 0.193 LSB in samples 1 to 6 | residue bench, extracted core |
+| phase_margin, differential | 60 deg | 87.5 typical, 91.4 slow_cold, 88.2 slow_hot, 87.1 fast_hot | loop bench, extracted core |
+| phase_margin_cm | 60 deg | 84.1 typical, 87.4 slow_cold, 84.8 slow_hot, 84.9 fast_hot | loop bench, extracted core |
+| startup | 20 us | missed: 36.45 us at every corner, the end of the bench's window | startup bench, schematic |
+| noise, input-referred estimate | 400 uV rms | 113.5 typical, 100.1 slow_cold, 123.8 slow_hot, 134.8 fast_hot | noise bench (.noise and kT/C), schematic |
+| supply_current | 50 uA | 24.67 uA: 10.05 uA analog and drivers from the transient, 14.62 uA logic as a Liberty estimate, both over the second of two back-to-back conversions; the stretch goal of 25 uA is met. The bench reference draws 1.00 uA (iref) and 2.08 uA (vrefp), which are not included | supply bench, extracted core, typical |
+| comparator_threshold (project row) | 15 mV | 3.75 mV slow_cold, 2.75 mV fast_hot | comparator bench, schematic, vcmc from the bias block |
+| comparator_threshold_mismatch (project row) | 15 mV | 3.25 and 6.25 mV in samples 2 and 3; sample 1 gives no value (a transient stopped at a strobe) | comparator bench, schematic |
+| reset_recovery (project row) | 1 LSB | 0.000 LSB: 712.375 after a reset in step 2, against the second of two conversions of 0.3125 V from the usual start (trim 0) | recovery bench, extracted core, typical |
+| drift_recovery (project row) | 1 LSB | 0.625 LSB: 712.625 and 713.000 after starts with the OTA outputs at vdd and at vss | recovery bench, extracted core, typical |
+| refresh_phase (project row) | 0 conversions | 0: one conversion started on each of the four phases of the idle refresh gives the same raw code | recovery bench, extracted core, typical |
 | model rows, logic bench and flow | | not built | |
 
-The sign-off run is a clean-clone `.ci/run` of the same circuits, whose signoff run took 96 minutes and ended SIGNOFF OPEN; its report is build/signoff/asscyc10/report.json. The CI script then failed on reading that verdict line, which doc/failures/ci-verdict-line.md describes, and the whole run was not repeated after the fix.
+The untrimmed offset and gain error of the best-fit line are 0.25 LSB and 0.038 % at typical and within 1.38 LSB and 0.042 % everywhere (converter bench, reported and not gated). At typical the DC inputs would fit best near trim word 0 (0.21 LSB unrounded INL), while the tester inputs at the +0.1 V transition choose +9; this is open on the pending list.
 
 ## Residue and linearity figures
 
@@ -61,14 +63,16 @@ The core measures 190 by 259 um (49,196 um2). It passes the kit's DRC and LVS an
 
 ## Budgets not yet met
 
-These shortfalls against the plan's block budgets are not rows of the specification, and each is recorded in doc/failures.
+These shortfalls against the plan's budgets are not rows of the specification. Each is on the pending list.
 
 | Budget | Plan | Found | Run |
 |---|---|---|---|
-| OTA DC gain at ±0.45 V output | 64 dB | 63.2 dB typical, 65.0 slow_cold, 58.3 slow_hot, 56.2 fast_hot | loop bench, schematic, in the sign-off run |
-| OTA output common mode | within 2 mV of vcm | 1.5 to 3.0 mV average | block bench cmfb_settle, schematic, four corners |
-| Control logic current | 5 uA | 14.4 uA (140 flip-flops, no clock gating) | OpenSTA on the synthesized netlist, typical Liberty, two conversions of the supply bench in the sign-off run |
-| Trim word with 0.3 LSB rms input noise | within one step | two or more steps off for about 13 % of noise seeds | the behavioural converter of tests/test_trim.py over seeds 0 to 99, a sweep outside the committed tests |
+| OTA DC gain at ±0.45 V output | 64 dB | 63.1 dB typical, 64.6 slow_cold, 58.7 slow_hot, 58.1 fast_hot, after three recorded attempts on sg13_lv devices (doc/attempts/ota-headroom.md) | loop bench, extracted core, sign-off run |
+| Control logic current | 5 uA | 14.6 uA (no clock gating yet) | OpenSTA on the synthesized netlist, typical Liberty, second conversion of the supply bench in the sign-off run |
+| One converter run | 1,900 s of CPU | 1,975 to 2,826 s | converter bench, extracted core, sign-off run |
+| One residue run | a third of 748 s | 735 s at typical on a loaded machine, 541 s on the schematic core | `signoff sim`, typical |
+| Whole CI run | 60 minutes | 74 min 44 s | clean-clone `.ci/run` on 8 cores |
+| Trim word with 0.3 LSB rms input noise | within one word | 86 of 100 noise seeds | tests/test_trim.py |
 
 ## Ports
 
