@@ -123,7 +123,7 @@ The CMFB capacitors are refreshed every four cycles, in idle as well as during c
 | 2 | low | high, except in cycles 10, 34, 50, 66, 82 and 90 | the refresh capacitors share their charge with the CMFB capacitors |
 | 3 | low | low | |
 
-An asynchronous reset returns every switch to its idle state and stops the refresh, so leakage can drift the output common mode during a long reset. The refresh resumes as the reset is released. After a reset that left the OTA outputs at either rail, the common mode is still near the rail when step 1 begins and recovers during step 1's amplify phase.
+An asynchronous reset returns every switch to its idle state and holds cmfb_p1 and cmfb_p2 both high. Both switches of each refresh path then conduct, which ties the OTA outputs to vcm and the CMFB control node to the bias of the NMOS sources, so the sense capacitors keep their refreshed voltage however long the reset lasts. Both phases fall on the first clock edge after the reset is released, and the first conversion starts on the fourth edge at the earliest.
 
 ## Building and testing
 
