@@ -49,9 +49,9 @@ def main():
     # DC inputs at that word
     records, dc_residues = converter_deck.run_chunks(folder / "dc", dc_inputs, word, vvp, header, netlist)
     codes = [code for _, _, code in records]
-    values = [trim.reconstruct(raw, word)[0] for _, raw, _ in records]
-    for value, (_, raw, code) in zip(dc_inputs, records):
-        expected = trim.reconstruct(raw, word)[1]
+    reconstructed = [trim.reconstruct(raw, word) for _, raw, _ in records]
+    values = [value for value, _ in reconstructed]
+    for (_, raw, code), (_, expected) in zip(records, reconstructed):
         if code != expected:
             raise RuntimeError(f"the logic gave code {code} for raw 0x{raw:06x}, the combiner's "
                                f"arithmetic gives {expected}")

@@ -26,7 +26,7 @@ CLOCK_START = 0.25e-6
 RESET_RELEASE = 0.4e-6
 FIRST_EDGE = 2.25e-6
 START_LEAD = 0.25e-6
-RELEASE_LEAD = 3.3 * 0.5e-6
+RELEASE_LEAD = 3.3 * CLOCK_PERIOD
 SOURCE_OHMS = 1000.0
 REFERENCE_OHMS = 100.0
 VCM = 0.6
@@ -122,10 +122,10 @@ CHUNK = 2
 def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None, early=0):
     """Return the bench circuit (without models and cells) for the inputs; reset, if
     given, is a (cycle, conversion) pair: rst_n falls at that cycle of conversion 0 and
-    rises just before that conversion starts. drift, if given, is the voltage that holds
-    the CMFB control node while the operating point is found, so that the CMFB capacitors
-    start with a wrong charge, as after leakage in a long reset, and the reset is then
-    released just before start. early raises start that many clock cycles sooner, on
+    rises RELEASE_LEAD before that conversion starts. drift, if given, is the voltage that
+    holds the CMFB control node while the operating point is found, so that the CMFB
+    capacitors start with a wrong charge, as after leakage in a long reset, and the reset is
+    then released RELEASE_LEAD before the first conversion. early raises start that many clock cycles sooner, on
     another phase of the idle CMFB refresh; the conversions keep their times."""
     check_early(early)
     conversions = len(inputs)
