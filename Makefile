@@ -20,12 +20,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ra_core.gds build/lvs/ra_core.spice
+layout: build/layout/ra_core.gds build/lvs/ra_core.spice build/extracted/ra_core_merged.spice
 
 build/layout/ra_core.gds: layout/ra_core.tcl
 	@mkdir -p build/layout; rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ra_core.tcl > build/layout/ra_core.log 2>&1 || { tail build/layout/ra_core.log; exit 1; }
 	@test -s $@ || { echo "no GDS in $@"; exit 1; }
+
+# extraction of the drawn core that the benches simulate: Magic gives every finger its own
+# instance, so parallel fingers are merged into one with m, which the kit's mismatch scales
+build/extracted/ra_core_merged.spice: build/layout/ra_core.gds build/lvs/ra_core.spice python/merge_parallel.py
+	signoff extract signoff/ra_core.toml ra_core
+	python3 python/merge_parallel.py build/extracted/ra_core.spice $@
 
 # picture of the drawn core for the documents, committed with its script
 PYTHON_EXE  ?= python3

@@ -1,0 +1,3 @@
+.subckt multiplied a g vss
+X0 a g vss vss sg13_lv_nmos w=1u l=1u m=2
+.ends multiplied
