@@ -522,8 +522,8 @@ foreach fingers $cmfb_rows {
 set caps {
     12.9 -20.0 150.0 cmc loadp
     12.9 -20.0 170.0 cmc loadn
-    6.45 -17.0 186.0 bp  ap
-    6.45 -17.0 198.0 bn  an
+    12.9 -20.0 190.0 bp  ap
+    12.9 -20.0 210.0 bn  an
 }
 foreach {size cx cy plus minus} $caps {
     set key cap/$size

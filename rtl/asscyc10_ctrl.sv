@@ -156,8 +156,15 @@ module asscyc10_ctrl (
       cmfb_p1    <= 1'b1;
       cmfb_p2    <= 1'b1;
     end else begin
-      cmfb_p1 <= refresh == 2'd3;
-      cmfb_p2 <= refresh == 2'd1 && !(active && n_quiet);
+      // a conversion refreshes every four cycles; idle alternates the phases every cycle,
+      // so the common mode settles twice as fast after power-up and a reset
+      if (active) begin
+        cmfb_p1 <= refresh == 2'd3;
+        cmfb_p2 <= refresh == 2'd1 && !n_quiet;
+      end else begin
+        cmfb_p1 <= refresh[0];
+        cmfb_p2 <= !refresh[0];
+      end
 
       if (active) begin
         a_top      <= n_a_top;

@@ -81,29 +81,29 @@ C {lab_pin.sym} 220 830 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 180 800 0 0 {name=l49 lab=vbn}
 C {lab_pin.sym} 220 800 0 0 {name=l50 lab=vss}
 T {sink replica, 2 of the 20 fingers of the ota sink} 240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MP6 l=1u w=19.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MP6 l=1u w=38.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 830 0 0 {name=l51 lab=ss}
 C {lab_pin.sym} 620 770 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l53 lab=vbp}
 C {lab_pin.sym} 620 800 0 0 {name=l54 lab=vdd}
-T {0.4 uA into the common-mode string} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MP6C l=0.5u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.8 uA into the common-mode string, so vcmi and vcmc settle in 10 us} 640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MP6C l=0.5u w=19.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 0 {name=l55 lab=vcmc}
 C {lab_pin.sym} 1020 770 0 0 {name=l56 lab=ss}
 C {lab_pin.sym} 980 800 0 0 {name=l57 lab=vbpc}
 C {lab_pin.sym} 1020 800 0 0 {name=l58 lab=vdd}
 T {cascode keeps the string current independent of vcmc} 1040 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RA w=0.5u l=4290u model=rppd body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RA w=0.5u l=2145u model=rppd body=vss spiceprefix=X b=0 m=1
 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 1400 770 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1400 830 0 0 {name=l60 lab=vcmc}
 T {supply share cancels the resistor corner spread} 1440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RB w=0.5u l=696u model=rppd body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RB w=0.5u l=348u model=rppd body=vss spiceprefix=X b=0 m=1
 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 1800 770 0 0 {name=l61 lab=vcmc}
 C {lab_pin.sym} 1800 830 0 0 {name=l62 lab=vcmi}
 T {sets vcmc near 0.55 V, where the latch input pair keeps its gain} 1840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=RC w=0.5u l=835u model=rppd body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=RC w=0.5u l=417.5u model=rppd body=vss spiceprefix=X b=0 m=1
 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 2200 770 0 0 {name=l63 lab=vcmi}
 C {lab_pin.sym} 2200 830 0 0 {name=l64 lab=vss}

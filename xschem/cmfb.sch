@@ -34,14 +34,14 @@ C {sg13g2_pr/cap_cmim.sym} 2200 200 0 0 {name=CSN model=cap_cmim w=12.9u l=12.9u
 C {lab_pin.sym} 2200 170 0 0 {name=l19 lab=cmc}
 C {lab_pin.sym} 2200 230 0 0 {name=l20 lab=outn}
 T {250 fF sense, slows the drift from sink gate leakage} 2240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=CRP model=cap_cmim w=6.45u l=6.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=CRP model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 470 0 0 {name=l21 lab=bp}
 C {lab_pin.sym} 200 530 0 0 {name=l22 lab=ap}
-T {a quarter of sense keeps the refresh kick small, 20 % of the error a period} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CRN model=cap_cmim w=6.45u l=6.45u m=1 spiceprefix=X}
+T {equal to sense, half the error a refresh; no p2 before a sampling edge} 240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CRN model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l23 lab=bn}
 C {lab_pin.sym} 600 530 0 0 {name=l24 lab=an}
-T {a quarter of sense keeps the refresh kick small, 20 % of the error a period} 640 540 0 0 0.2 0.2 {}
+T {equal to sense, half the error a refresh; no p2 before a sampling edge} 640 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=MS1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l25 lab=ap}
 C {lab_pin.sym} 1020 530 0 0 {name=l26 lab=vcm}
