@@ -13,8 +13,11 @@ import converter_deck
 import linearity
 import trim
 
-# four inputs on each side of the +0.1 V first-step transition
-TESTER_INPUTS = [0.025, 0.040, 0.055, 0.070, 0.130, 0.145, 0.160, 0.175]
+# Four inputs on each side of the +0.1 V first-step transition. Each chunk's first conversion
+# starts from the operating point and reads about 0.5 LSB off the later ones at typical, so it
+# takes the outer inputs of each side, where a common offset moves neither the fitted slope nor
+# the step; with the first and third inputs it moved the step by 1.4 times that offset.
+TESTER_INPUTS = [0.025, 0.040, 0.070, 0.055, 0.130, 0.145, 0.175, 0.160]
 
 
 def read_inputs(path):

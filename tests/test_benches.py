@@ -7,9 +7,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import converter  # noqa: E402
 import converter_deck  # noqa: E402
 import recovery  # noqa: E402
 import supply  # noqa: E402
+import trim  # noqa: E402
+
+LSB_V = 1.6 / 1024
+THRESHOLDS_V = (-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7)
 
 
 class Records(unittest.TestCase):
@@ -84,6 +89,52 @@ class RecoveryWorst(unittest.TestCase):
     def test_nothing_to_compare_fails(self):
         with self.assertRaises(RuntimeError):
             recovery.worst_difference(712.5, [])
+
+
+def convert(v, gain):
+    residue, raw = v, 0
+    for step in range(trim.STEPS):
+        count = sum(residue > threshold for threshold in THRESHOLDS_V)
+        raw |= count << (4 * step)
+        residue = gain * (residue - 0.2 * (count - 4))
+    return raw
+
+
+def tester_rows(order, gain, first_offset_lsb):
+    """One conversion per input in chunks as the bench runs them, the first of each chunk
+    with an input-referred offset."""
+    rows = []
+    for index, v in enumerate(order):
+        offset = first_offset_lsb * LSB_V if index % converter_deck.CHUNK == 0 else 0.0
+        rows.append((v, convert(v + offset, gain)))
+    return rows
+
+
+class TesterOrder(unittest.TestCase):
+    INTERLEAVED = [0.025, 0.040, 0.055, 0.070, 0.130, 0.145, 0.160, 0.175]
+
+    def firsts(self, order):
+        inputs = sorted(order)
+        starts = set(order[::converter_deck.CHUNK])
+        return inputs, [1.0 if v in starts else 0.0 for v in inputs]
+
+    def test_bench_order_holds_the_expected_inputs(self):
+        self.assertEqual(sorted(converter.TESTER_INPUTS), [round(v, 6) for v in trim.EXPECTED_V])
+
+    def test_first_conversions_leave_the_step_alone(self):
+        self.assertAlmostEqual(trim.fit_step(*self.firsts(converter.TESTER_INPUTS)), 0.0, places=9)
+
+    def test_interleaved_firsts_move_the_step(self):
+        self.assertAlmostEqual(trim.fit_step(*self.firsts(self.INTERLEAVED)), 1.4, places=9)
+
+    def test_word_with_first_conversion_offsets(self):
+        # stage gain 3.987 asks for word 3; 0.5 LSB is the offset of a first conversion at typical
+        for offset in (0.5, -0.5):
+            word, _ = trim.choose_trim(tester_rows(converter.TESTER_INPUTS, 3.987, offset))
+            self.assertLessEqual(abs(word - 3), 1, (offset, word))
+
+        word, _ = trim.choose_trim(tester_rows(self.INTERLEAVED, 3.987, 0.5))
+        self.assertGreaterEqual(word - 3, 3)
 
 
 if __name__ == "__main__":

@@ -45,7 +45,7 @@ Every figure below comes from the sign-off run, a clean-clone `.ci/run` of the c
 | refresh_phase (project row) | 0 conversions | 0: one conversion started on each of the four phases of the idle refresh gives the same raw code | recovery bench, extracted core, typical |
 | model rows, logic bench and flow | | not built | |
 
-The untrimmed offset and gain error of the best-fit line are 0.25 LSB and 0.038 % at typical and within 1.38 LSB and 0.042 % everywhere (converter bench, reported and not gated). At typical the DC inputs would fit best near trim word 0 (0.21 LSB unrounded INL), while the tester inputs at the +0.1 V transition choose +9; this is open on the pending list.
+The untrimmed offset and gain error of the best-fit line are 0.25 LSB and 0.038 % at typical and within 1.38 LSB and 0.042 % everywhere (converter bench, reported and not gated). The trim words of that run lie two to five words above the words that the residue bench's gains ask for, and four below at slow_cold. The first conversion of each converter process, which starts from the operating point, reads 0.36 to 0.51 LSB off the later ones, and the tester inputs were paired so that this offset moved the fitted step. The pairs now put it on the outer inputs of each side, where it leaves the step alone. With that offset taken off the recorded conversions, the procedure picks +4 at typical and +5, +3 and +4 in the samples, and the recorded DC raw words give 0.281 LSB rounded INL at those words; a sign-off run has not yet confirmed these figures.
 
 ## Residue and linearity figures
 
@@ -99,7 +99,7 @@ rounded half up and clipped to 0 ... 1023. The logic evaluates it in fixed point
 
 ## Trim procedure
 
-The tester converts four inputs on each side of the +0.1 V first-step transition, at 30, 45, 60 and 75 mV from it. Each input is applied as a staircase of 16 levels 1/64 LSB apart, one conversion a level, because a noiseless converter would otherwise repeat one quantization error of its sixth decision in every conversion of an input and the fitted step would miss by up to two trim words. python/trim.py reads the input levels and raw words, reconstructs the unrounded value of every conversion for each trim word, fits one slope with a step at the transition, and returns the word with the smallest step. Without noise it returns the right word at stage gains from 3.9 to 4.1. With 0.3 LSB rms of input noise, four times the converter's own estimate, it lands within one word for 86 of 100 noise seeds (tests/test_trim.py). The converter bench uses one conversion an input, with no staircase.
+The tester converts four inputs on each side of the +0.1 V first-step transition, at 30, 45, 60 and 75 mV from it. Each input is applied as a staircase of 16 levels 1/64 LSB apart, one conversion a level, because a noiseless converter would otherwise repeat one quantization error of its sixth decision in every conversion of an input and the fitted step would miss by up to two trim words. python/trim.py reads the input levels and raw words, reconstructs the unrounded value of every conversion for each trim word, fits one slope with a step at the transition, and returns the word with the smallest step. Without noise it returns the right word at stage gains from 3.9 to 4.1. With 0.3 LSB rms of input noise, four times the converter's own estimate, it lands within one word for 86 of 100 noise seeds (tests/test_trim.py). The converter bench uses one conversion an input, with no staircase, and runs the inputs in pairs whose first conversions fall on the outer inputs of each side.
 
 ## Conversion timing
 

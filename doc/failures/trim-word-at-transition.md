@@ -1,5 +1,64 @@
 # Trim word from the +0.1 V transition against the DC inputs
 
-With the DC inputs moved off their code centres, the converter bench reads an INL of 0.974 LSB on the rounded codes and 0.683 LSB on the unrounded values at typical with trim word +9, and 1.121 and 1.026 LSB in mismatch samples 1 and 2, over the 1 LSB row (sign-off run, extracted core). The unrounded errors alternate with the sign of the first-step residue, about ±0.5 LSB. The same raw codes reconstructed with other trim words give the smallest unrounded INL near word 0 (0.21 LSB), while the trim procedure, fitting a step at the +0.1 V transition from the eight tester conversions, returns +9 both on the schematic and on the extracted core. The residue bench fits a first-step gain of 3.985 at typical, which asks for word +4.
+With the DC inputs moved off their code centres, the converter bench read an INL of 0.974 LSB on the rounded codes and 0.683 LSB on the unrounded values at typical with trim word +9, and 1.121 and 1.026 LSB in mismatch samples 1 and 2 (words +9 and +7), over the 1 LSB row (sign-off run, extracted core). The residue bench fits a first-step gain of 3.985 at typical, which asks for word +4.
 
-So the step that the procedure sees at that transition holds more than the radix error. Candidates not yet separated are a difference between the stage gains of the two banks, which alternate from step to step while the combiner uses one radix, and a level error of bank A at the k = 0 to 1 transition that the residue bench's mean-referenced DAC levels do not show. The row is on the pending list.
+## Cause
+
+The converter bench runs its conversions two to a process, and each process starts from a DC operating point. The first conversion of each process reads about half an LSB above the second at typical. The tester inputs were run as the pairs (25, 40), (55, 70), (130, 145) and (160, 175) mV, so the first and third inputs of each side carried that offset. It tilts the slope fitted inside each side, and the fit carries the tilt 105 mV across to the other side, which moves the fitted step by 1.4 times the offset. At 0.5 LSB that is 0.70 LSB of step, and one trim word changes the step by 0.155 LSB, so the procedure landed about 4.5 words high.
+
+The offset was found by fitting the unrounded error at word 0 of all 16 recorded conversions of each run (8 tester, 8 DC) to an offset, a slope, the first-step residue, the second-step residue and a term for the first conversion of a process. The first-step residue of each conversion comes from its own later step codes.
+
+| Run | First conversion | First-step word from the fit | Residue bench word | Second-step word | Fit residual (rms) |
+|---|---|---|---|---|---|
+| typical | +0.50 LSB | +3.6 | +3.8 | +5.1 | 0.05 LSB |
+| typical sample 1 | +0.51 LSB | +4.6 | +4.5 | +7.5 | 0.11 LSB |
+| typical sample 2 | +0.48 LSB | +2.5 | +4.3 | +2.3 | 0.10 LSB |
+| typical sample 3 | +0.47 LSB | +4.0 | +3.4 | +6.8 | 0.11 LSB |
+| slow_cold | -0.36 LSB | +2.7 | +3.1 | +3.9 | 0.03 LSB |
+| slow_hot | +0.36 LSB | +5.2 | +5.4 | +2.9 | 0.03 LSB |
+| fast_hot | +0.36 LSB | +6.5 | +6.9 | +6.5 | 0.04 LSB |
+
+The words follow from the sign-off run's recorded raw words (converter bench) and from its residue bench gains (1024 (4/G - 1)), both on the extracted core. The first-step gain that the conversions show agrees with the residue bench within two words, and the term of the second step, which bank B amplifies, lies within three words of it. The step-1 residues that the converter deck measures show the same offset directly. At typical the first conversions of the tester pairs end step 1 between 3.56 and 4.15 mV above 3.985 (v - 0.2 d1), and the second ones between 0.18 and 0.81 mV above it, a difference of about 3.4 mV at the output or 0.54 LSB at the input.
+
+At slow_cold the offset is negative, so that run picked -1 where its gain asks for +3. The DC inputs had the same fault in another form. Every first conversion there has a positive first-step residue (+0.35 or +0.2 V) and every second one a negative residue, so the offset looked like a first-step gain error and the DC values seemed to fit best near word -3.
+
+Short runs of the converter deck (typical, extracted core of the sign-off run, 0.3125 V input, trim word 0) locate the offset in the start from the operating point.
+
+| Start of the conversion | Value | Step-1 residue | CPU |
+|---|---|---|---|
+| first after the operating point | 712.750 | -0.34440 V | 265 s with the next row |
+| second, after a whole conversion | 712.375 | -0.34757 V | |
+| after 100 more cycles of reset | 712.750 | -0.34455 V | 230 s |
+| after 100 more idle cycles | 712.750 | -0.34448 V | 316 s |
+| after 16 cycles of a conversion, then reset | 712.375 | -0.34684 V | 176 s |
+| after 40 cycles of a conversion, then reset | 712.375 | -0.34721 V | 210 s |
+
+Neither reset nor idle clears the state; the sampling phase and step 1 of a conversion do. At 2.0 us, before the first conversion, the summing nodes sit at -0.195 V, the outputs at 1.02 V and vcmi at 0.141 V. At the end of step 1 of the first conversion the summing nodes' common mode is 0.233 V, the output common mode 0.681 V and vcmi 0.282 V, against 0.292, 0.602 and 0.292 V in the second conversion. The summing nodes have no switch to vcmi of their own. They share charge with a freshly cleared bank a few times in each conversion, so a wrong charge from the operating point decays within a conversion, but a reset or an idle period, in which bank B holds them floating, keeps it.
+
+The candidates that were checked and ruled out are these.
+
+- A gain difference between the banks: the second-step term of the fit stays within three words of the first-step term, and the procedure's step weighs bank B at half the weight of bank A, so it moves the word by one at most.
+- The DAC levels next to the transition: the residue bench gives +0.014 LSB for k = 0 and -0.026 LSB for k = 1, 0.25 word of step.
+- OTA gain at the segment ends: the tester inputs keep the first-step residue within ±0.28 V, and the residue bench fits its whole ±0.4 V range with an error of 0.009 mV.
+- Comparator offsets: every tester conversion has the expected first step code, and an offset in a later decision changes the step codes but not the value.
+- The weights of the combiner and the procedure: the logic's codes match the combiner's arithmetic in all 112 recorded conversions, and the fit with the ideal weights leaves 0.03 to 0.11 LSB rms.
+
+## Fix
+
+The tester inputs run as the pairs (25, 40), (70, 55), (130, 145) and (175, 160) mV, so the first conversion of each process falls on an outer input of its side. A common offset of those four conversions then moves neither the fitted slope nor the step. The procedure is unchanged, and a tester that converts each input 16 times in a row never sees the effect.
+
+Taking the fitted offset off the first conversions of the records gives the words below, and the recorded DC raw words at those words give the INL beside them. The raw words do not depend on the trim word, so these are the figures that a DC run at that word would print.
+
+| Run | Word before | INL before (rounded, unrounded) | Word | INL (rounded, unrounded) |
+|---|---|---|---|---|
+| typical | +9 | 0.974, 0.683 LSB | +4 | 0.281, 0.419 LSB |
+| typical sample 1 | +9 | 1.121, 0.711 LSB | +5 | 0.281, 0.516 LSB |
+| typical sample 2 | +7 | 1.026, 0.552 LSB | +3 | 0.281, 0.406 LSB |
+| typical sample 3 | +8 | 0.908, 0.650 LSB | +4 | 0.281, 0.453 LSB |
+| slow_cold | -1 | 0.455, 0.421 LSB | +3 | 0.455, 0.219 LSB |
+| slow_hot | +8 | 0.936, 0.366 LSB | +5 | 0.412, 0.222 LSB |
+| fast_hot | +9 | 0.936, 0.391 LSB | +6 | 0.412, 0.244 LSB |
+
+The eight tester conversions in the new order, run with the converter deck at typical on the sign-off run's extracted core, give word +4 with a step of 0.015 LSB (1,164 s of CPU). The first conversions again end step 1 3.6 to 4.2 mV above 3.985 (v - 0.2 d1) and the second ones 0.2 to 0.8 mV above it.
+
+The DC inputs still carry the offset in their first conversions. Without it the unrounded INL at these words would be 0.100, 0.246, 0.158, 0.205, 0.035, 0.026 and 0.069 LSB. A lead-in of 40 cycles of conversion and a reset in every process would remove it for about 50 s of CPU a process (210 s against 138 to 160 s for one conversion from the operating point), which the converter's run time cannot take at present.
