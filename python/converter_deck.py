@@ -47,6 +47,15 @@ MACRO_PORTS = (["vinp", "vinn", "vrefp", "vrefn", "vcm", "iref"]
                + ["vdd", "0"])
 
 
+# The logic's outputs reach the buffers 2 ns into the run, so the operating point would be found
+# with every switch open, the outputs at a rail and the summing nodes at a leakage level; the first
+# conversion then read 0.36 to 0.51 LSB off the later ones. The enables start as the reset sets
+# them, except that bank B is cleared, which puts the summing nodes at vcmi as a conversion does.
+RESET_HIGH = {"a_top", "a_rst", "b_sum", "b_fb", "cmp_in", "cmp_sample", "cmfb_p1", "cmfb_p2"} \
+    | {f"b_dacp{j}" for j in range(4, 8)} | {f"b_dacn{j}" for j in range(4)}
+START_HIGH = (RESET_HIGH - {"b_fb"}) | {"b_top", "b_rst"}
+
+
 def conversion_start(index):
     return FIRST_EDGE + index * CYCLES * CLOCK_PERIOD
 
@@ -123,7 +132,8 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None, early=0):
     """Return the bench circuit (without models and cells) for the inputs; reset, if
     given, is a (cycle, conversion) pair: rst_n falls at that cycle of conversion 0 and
     rises RELEASE_LEAD before that conversion starts. drift, if given, is the voltage that
-    holds the CMFB control node while the operating point is found, so that the CMFB
+    holds the CMFB control node while the operating point is found with every switch
+    open, so that the CMFB
     capacitors start with a wrong charge, as after leakage in a long reset, and the reset is
     then released RELEASE_LEAD before the first conversion. early raises start that many clock cycles sooner, on
     another phase of the idle CMFB refresh; the conversions keep their times."""
@@ -210,7 +220,10 @@ def build(inputs, trim, vvp, reset=None, options=OPTIONS, drift=None, early=0):
         f"xadc {' '.join(MACRO_PORTS)} asscyc10_analog",
         "",
     ]
-    if drift is not None:
+    if drift is None:
+        lines += [".ic " + " ".join(f"v({name})={{vdd}}" if name in START_HIGH else f"v({name})=0"
+                                    for name in enables), ""]
+    else:
         lines += [f".ic v(xadc.xcore.cmc)={drift:g}", ""]
     lines += [
         ".control",

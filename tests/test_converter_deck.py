@@ -3,7 +3,8 @@ import sys
 import unittest
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
 
 import converter_deck
 
@@ -71,6 +72,55 @@ class StartTest(unittest.TestCase):
         for early in (4, -1, 1.5, True, "1"):
             with self.assertRaises(ValueError):
                 self.build(early=early)
+
+
+def reset_high(text):
+    """Switch enables that the logic's asynchronous reset sets high, one name a bit."""
+    block = re.search(r"// registered switch enables.*?if \(!rst_n\) begin(.*?)end else begin", text, re.S).group(1)
+    constants = {name: int(value, 16) for name, value in re.findall(r"localparam logic \[7:0\] (\w+) = 8'h(\w+);", text)}
+    high = set()
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*<=\s*([^;]+);", block):
+        if value in constants:
+            high |= {f"{name}{bit}" for bit in range(8) if constants[value] >> bit & 1}
+        elif re.fullmatch(r"1'b[01]|8'h00", value):
+            if value == "1'b1":
+                high.add(name)
+        else:
+            raise ValueError(f"unparsed reset value {value!r} of {name}")
+    return high
+
+
+def start_values(deck):
+    line = re.search(r"(?m)^\.ic (v\(a_top\).*)$", deck).group(1)
+    return dict(re.findall(r"v\((\w+)\)=(\S+)", line))
+
+
+class OperatingPointTest(unittest.TestCase):
+
+    def build(self, **keywords):
+        return converter_deck.build([0.1, -0.2], 0, "logic.vvp", **keywords)
+
+    def test_reset_enables_follow_the_logic(self):
+        self.assertEqual(reset_high((ROOT / "rtl" / "asscyc10_ctrl.sv").read_text()), converter_deck.RESET_HIGH)
+
+    def test_garbled_reset_block_fails(self):
+        text = (ROOT / "rtl" / "asscyc10_ctrl.sv").read_text().replace("cmp_in     <= 1'b1;", "cmp_in     <= go;")
+        with self.assertRaises(ValueError):
+            reset_high(text)
+
+    def test_bank_b_cleared_at_the_operating_point(self):
+        values = start_values(self.build())
+        bits = ["top", "sum", "in", "out", "fb", "rst"] + [f"dac{side}{j}" for side in "pn" for j in range(8)]
+        self.assertEqual(len(values), 2 * len(bits) + 7)
+        high = {name for name, value in values.items() if value == "{vdd}"}
+        self.assertEqual(set(values.values()), {"{vdd}", "0"})
+        self.assertEqual(high, {"a_top", "a_rst", "b_top", "b_sum", "b_rst", "cmp_in", "cmp_sample", "cmfb_p1", "cmfb_p2",
+                                "b_dacp4", "b_dacp5", "b_dacp6", "b_dacp7", "b_dacn0", "b_dacn1", "b_dacn2", "b_dacn3"})
+
+    def test_drift_keeps_every_switch_open(self):
+        deck = self.build(drift=1.08)
+        self.assertIsNone(re.search(r"(?m)^\.ic v\(a_top\)", deck))
+        self.assertRegex(deck, r"(?m)^\.ic v\(xadc\.xcore\.cmc\)=1\.08$")
 
 
 if __name__ == "__main__":

@@ -45,7 +45,7 @@ Every figure below comes from the sign-off run, a clean-clone `.ci/run` of the c
 | refresh_phase (project row) | 0 conversions | 0: one conversion started on each of the four phases of the idle refresh gives the same raw code | recovery bench, extracted core, typical |
 | model rows, logic bench and flow | | not built | |
 
-The untrimmed offset and gain error of the best-fit line are 0.25 LSB and 0.038 % at typical and within 1.38 LSB and 0.042 % everywhere (converter bench, reported and not gated). The trim words of that run lie two to five words above the words that the residue bench's gains ask for, and four below at slow_cold. The first conversion of each converter process, which starts from the operating point, reads 0.36 to 0.51 LSB off the later ones, and the tester inputs were paired so that this offset moved the fitted step. The pairs now put it on the outer inputs of each side, where it leaves the step alone. With that offset taken off the recorded conversions, the procedure picks +4 at typical and +5, +3 and +4 in the samples, and the recorded DC raw words give 0.281 LSB rounded INL at those words; a sign-off run has not yet confirmed these figures.
+The untrimmed offset and gain error of the best-fit line are 0.25 LSB and 0.038 % at typical and within 1.38 LSB and 0.042 % everywhere (converter bench, reported and not gated). The trim words of that run lie two to five words above the words that the residue bench's gains ask for, and four below at slow_cold. The first conversion of each converter process read 0.36 to 0.51 LSB off the later ones, because the deck found its operating point with every switch open, and the tester inputs were paired so that this offset moved the fitted step. The deck now starts from the reset's switch settings with bank B cleared, and the pairs put the first conversions on the outer inputs of each side, where an offset leaves the step alone. With that offset taken off the recorded conversions, the procedure picks +4 at typical and +5, +3 and +4 in the samples, and the recorded DC raw words give 0.281 LSB rounded INL at those words; a sign-off run has not yet confirmed these figures.
 
 ## Residue and linearity figures
 

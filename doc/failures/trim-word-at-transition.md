@@ -22,7 +22,7 @@ The words follow from the sign-off run's recorded raw words (converter bench) an
 
 At slow_cold the offset is negative, so that run picked -1 where its gain asks for +3. The DC inputs had the same fault in another form. Every first conversion there has a positive first-step residue (+0.35 or +0.2 V) and every second one a negative residue, so the offset looked like a first-step gain error and the DC values seemed to fit best near word -3.
 
-Short runs of the converter deck (typical, extracted core of the sign-off run, 0.3125 V input, trim word 0) locate the offset in the start from the operating point.
+Short runs of the converter deck (typical, extracted core of the sign-off run, 0.3125 V input, trim word 0) locate the offset in the operating point.
 
 | Start of the conversion | Value | Step-1 residue | CPU |
 |---|---|---|---|
@@ -33,7 +33,7 @@ Short runs of the converter deck (typical, extracted core of the sign-off run, 0
 | after 16 cycles of a conversion, then reset | 712.375 | -0.34684 V | 176 s |
 | after 40 cycles of a conversion, then reset | 712.375 | -0.34721 V | 210 s |
 
-Neither reset nor idle clears the state; the sampling phase and step 1 of a conversion do. At 2.0 us, before the first conversion, the summing nodes sit at -0.195 V, the outputs at 1.02 V and vcmi at 0.141 V. At the end of step 1 of the first conversion the summing nodes' common mode is 0.233 V, the output common mode 0.681 V and vcmi 0.282 V, against 0.292, 0.602 and 0.292 V in the second conversion. The summing nodes have no switch to vcmi of their own. They share charge with a freshly cleared bank a few times in each conversion, so a wrong charge from the operating point decays within a conversion, but a reset or an idle period, in which bank B holds them floating, keeps it.
+The logic's outputs reach the switch buffers only 2 ns into the run, so the operating point was found with every switch enable at 0 V and every switch open. The OTA outputs then sit at 1.2 V and the summing nodes at 0.858 V, a level that only leakage and the deck's 1 Tohm shunts set. When the reset values arrive, the outputs fall from 1.2 V towards vcm while bank B's feedback capacitors join them to the floating summing nodes, which drop to -0.21 V, and vcmi falls from 0.292 to 0.10 V as the top plates close onto it. At the end of step 1 of the first conversion the summing nodes' common mode is still 0.233 V, the output common mode 0.681 V and vcmi 0.282 V, against 0.292, 0.602 and 0.292 V in the second conversion. The summing nodes have no switch to vcmi of their own. They share charge with a freshly cleared bank a few times in each conversion, so the wrong charge decays within one conversion, but in reset and in idle bank B holds them floating and keeps it.
 
 The candidates that were checked and ruled out are these.
 
@@ -45,20 +45,26 @@ The candidates that were checked and ruled out are these.
 
 ## Fix
 
-The tester inputs run as the pairs (25, 40), (70, 55), (130, 145) and (175, 160) mV, so the first conversion of each process falls on an outer input of its side. A common offset of those four conversions then moves neither the fitted slope nor the step. The procedure is unchanged, and a tester that converts each input 16 times in a row never sees the effect.
+The converter deck now finds its operating point with the switch enables at the values that the reset gives them, except that bank B is cleared (top and reset switches closed, feedback switch open), which puts the summing nodes and bank B's top plates at vcmi as a conversion does. The outputs start at 0.602 V, the summing nodes at 0.292 V and vcmi at 0.292 V, and the two conversions of 0.3125 V then end step 1 at -0.34762 and -0.34757 V, 0.009 LSB apart at the input (values 712.250 and 712.375, one sixth-step code apart; 301 s of CPU for both). The runs with a drifted CMFB control node keep the old operating point, with every switch open. With the enables at the plain reset values the summing nodes settle at 0.537 V in the operating point and the first conversion reads 712.125 (-0.34906 V), 0.24 LSB low.
 
-Taking the fitted offset off the first conversions of the records gives the words below, and the recorded DC raw words at those words give the INL beside them. The raw words do not depend on the trim word, so these are the figures that a DC run at that word would print.
+The tester inputs also run as the pairs (25, 40), (70, 55), (130, 145) and (175, 160) mV, so the first conversion of each process falls on an outer input of its side. A common offset of those four conversions then moves neither the fitted slope nor the step. The procedure is unchanged, and a tester that converts each input 16 times in a row never sees the effect.
 
-| Run | Word before | INL before (rounded, unrounded) | Word | INL (rounded, unrounded) |
-|---|---|---|---|---|
-| typical | +9 | 0.974, 0.683 LSB | +4 | 0.281, 0.419 LSB |
-| typical sample 1 | +9 | 1.121, 0.711 LSB | +5 | 0.281, 0.516 LSB |
-| typical sample 2 | +7 | 1.026, 0.552 LSB | +3 | 0.281, 0.406 LSB |
-| typical sample 3 | +8 | 0.908, 0.650 LSB | +4 | 0.281, 0.453 LSB |
-| slow_cold | -1 | 0.455, 0.421 LSB | +3 | 0.455, 0.219 LSB |
-| slow_hot | +8 | 0.936, 0.366 LSB | +5 | 0.412, 0.222 LSB |
-| fast_hot | +9 | 0.936, 0.391 LSB | +6 | 0.412, 0.244 LSB |
+Taking the fitted offset off the first conversions of the records gives the words below, and the recorded DC raw words at those words give the INL beside them. The raw words do not depend on the trim word, so these are the figures that a DC run at that word would print if its first conversions kept their offset.
 
-The eight tester conversions in the new order, run with the converter deck at typical on the sign-off run's extracted core, give word +4 with a step of 0.015 LSB (1,164 s of CPU). The first conversions again end step 1 3.6 to 4.2 mV above 3.985 (v - 0.2 d1) and the second ones 0.2 to 0.8 mV above it.
+| Run | Word before | INL before (rounded, unrounded) | Word | INL (rounded, unrounded) | Unrounded without the offset |
+|---|---|---|---|---|---|
+| typical | +9 | 0.974, 0.683 LSB | +4 | 0.281, 0.419 LSB | 0.100 LSB |
+| typical sample 1 | +9 | 1.121, 0.711 LSB | +5 | 0.281, 0.516 LSB | 0.246 LSB |
+| typical sample 2 | +7 | 1.026, 0.552 LSB | +3 | 0.281, 0.406 LSB | 0.158 LSB |
+| typical sample 3 | +8 | 0.908, 0.650 LSB | +4 | 0.281, 0.453 LSB | 0.205 LSB |
+| slow_cold | -1 | 0.455, 0.421 LSB | +3 | 0.455, 0.219 LSB | 0.035 LSB |
+| slow_hot | +8 | 0.936, 0.366 LSB | +5 | 0.412, 0.222 LSB | 0.026 LSB |
+| fast_hot | +9 | 0.936, 0.391 LSB | +6 | 0.412, 0.244 LSB | 0.069 LSB |
 
-The DC inputs still carry the offset in their first conversions. Without it the unrounded INL at these words would be 0.100, 0.246, 0.158, 0.205, 0.035, 0.026 and 0.069 LSB. A lead-in of 40 cycles of conversion and a reset in every process would remove it for about 50 s of CPU a process (210 s against 138 to 160 s for one conversion from the operating point), which the converter's run time cannot take at present.
+The eight tester conversions in the new order, run with the converter deck before its operating point was changed (typical, sign-off run's extracted core), give word +4 with a step of 0.015 LSB (1,164 s of CPU). Their first conversions again end step 1 3.6 to 4.2 mV above 3.985 (v - 0.2 d1) and the second ones 0.2 to 0.8 mV above it.
+
+The eight DC inputs, run with the changed deck at word +4 (typical, sign-off run's extracted core, 1,030 s of CPU), give an INL of 0.505 LSB on the rounded codes and 0.089 LSB on the unrounded values, an offset of 0.13 LSB and a gain error of 0.080 %. Word +4 also gives the smallest unrounded INL of the words from +1 to +7 on these raw words (0.224 at +1, 0.244 at +7). The tester conversions have not been run with the changed deck.
+
+## Open
+
+In reset and in idle the summing nodes and bank B's top plates float, so after a long reset or idle leakage can move them as it moved them in the operating point above, and the first conversion would carry the error. A reset that clears bank B, as the deck's operating point now does, would define them in reset; idle would still need its own answer. Neither has been simulated over a long reset or idle.
