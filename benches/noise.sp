@@ -3,6 +3,7 @@
 * the figure is an estimate from .noise of the amplify network plus kT/C of the sampled
 * capacitors, because ngspice has no periodic noise analysis
 
+.include $ROOT/spice/ra_core.spice
 .include $ROOT/spice/flash.spice
 .option sparse
 
@@ -18,26 +19,22 @@ rinn vcm vinn 1k
 
 xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd 0 bias
 
-* ota and cmfb, inputs crossed as in ra_core
-xota sumn sump outp outn cmc vbp vbpc vbnc vdd 0 ota
-xcmfb outp outn vcm vbn cmc p1 p2 vdd 0 cmfb
-
-* bank A holds the sample and amplifies with k = 0
-xbanka
+* the residue amplifier core: bank A holds the sample and amplifies with k = 0, bank B
+* samples the output
+xcore
 + botpa0 botpa1 botpa2 botpa3 botpa4 botpa5 botpa6 botpa7
 + botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7
-+ sump sumn outp outn vcmi vcm a_top a_sum a_fb a_rst vdd 0 cap_bank
++ botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
++ botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7
++ outp outn outp outn vcmi vcm vbn vbp vbpc vbnc
++ a_top a_sum a_fb a_rst b_top b_sum b_fb b_rst p1 p2 vdd 0 ra_core
+
 xswitchesa vinp vinn outp outn vrefp vrefn a_in a_out
 + a_dachi a_dachi a_dachi a_dachi a_daclo a_daclo a_daclo a_daclo
 + a_daclo a_daclo a_daclo a_daclo a_dachi a_dachi a_dachi a_dachi
 + botpa0 botpa1 botpa2 botpa3 botpa4 botpa5 botpa6 botpa7
 + botna0 botna1 botna2 botna3 botna4 botna5 botna6 botna7 vdd 0 bottom_switches
 
-* bank B samples the output
-xbankb
-+ botpb0 botpb1 botpb2 botpb3 botpb4 botpb5 botpb6 botpb7
-+ botnb0 botnb1 botnb2 botnb3 botnb4 botnb5 botnb6 botnb7
-+ sump sumn outp outn vcmi vcm b_top b_sum b_fb b_rst vdd 0 cap_bank
 xswitchesb vinp vinn outp outn vrefp vrefn b_in b_out
 + b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo
 + b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo b_daclo
@@ -48,12 +45,9 @@ xswitchesb vinp vinn outp outn vrefp vrefn b_in b_out
 xflash vinp vinn outp outn vrefp vrefn vcmc cmp_in cmp_out cmp_tap cmp_sample cmp_strobe
 + d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 flash
 
-* wiring estimates of ra_core and asscyc10_analog
-cwire_sump sump 0 30f
-cwire_sumn sumn 0 30f
-cwire_cmc cmc 0 20f
-cwire_outp outp 0 140f
-cwire_outn outn 0 140f
+* wiring estimates of asscyc10_analog
+cwire_outp outp 0 80f
+cwire_outn outn 0 80f
 cwire_vinp vinp 0 80f
 cwire_vinn vinn 0 80f
 cwire_vrefp vrefp 0 100f
@@ -116,10 +110,10 @@ xbias_copy iref_copy vbp_copy vbpc_copy vbnc_copy vbn_copy vcmi_copy vcmc_copy v
 * hold them at dc and open far below the noise band
 esp kp 0 vol='v(outp)+v(vcmi_copy)-v(vcm)'
 esn kn 0 vol='v(outn)+v(vcmi_copy)-v(vcm)'
-lsp kp sump 1e15
-lsn kn sumn 1e15
+lsp kp xcore.sump 1e15
+lsn kn xcore.sumn 1e15
 ecm kc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn_copy)'
-lcm kc cmc 1e15
+lcm kc xcore.cmc 1e15
 
 * unit capacitor at this corner
 vunit unit 0 dc 0 ac 1
