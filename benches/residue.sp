@@ -2,14 +2,16 @@
 
 .include $ROOT/spice/ra_core.spice
 
-* integration chosen by measurement against gear at reltol 1e-4 with 50 ns steps:
-* every switch edge is a breakpoint and costs about 20 time points, so the longest
-* step may reach 1 us in the quiet part of a cycle, and reltol 5e-4 saves a fifth
-* of the newton iterations; the charge tolerance is ten times the default
-.option method=gear reltol=5e-4 chgtol=1e-13
+* integration chosen by measurement against gear at reltol 1e-4 with 50 ns steps.
+* each enable ramp places two breakpoints, and ngspice restarts from a tenth of its
+* step after each, so an edge costs about 18 time points at 1 ns and 22 at 0.2 ns.
+* with trtol 20, ramps of 2 ns stepped coarsely over the drivers' switching and moved
+* two fast_hot residues by 36 and 47 uV. the longest step may reach 1 us in the quiet
+* part of a cycle, and the charge tolerance is ten times the default
+.option method=gear reltol=5e-4 chgtol=1e-13 trtol=20
 
 .param cycle=0.5u
-.param edge=0.2n
+.param edge=1n
 .param period=20u
 .csparam points=45
 .csparam cycle=0.5u
@@ -252,6 +254,9 @@ set num_threads=1
 save outp outn stair a_dacp0 a_dacp1 a_dacp2 a_dacp3 a_dacp4 a_dacp5 a_dacp6 a_dacp7
 let finish = points*period
 tran 50n $&finish 0 1u
+
+* time points, newton iterations and cpu time for the log
+rusage all
 let output = v(outp)-v(outn)
 
 * residue at the edge that starts cycle 37, where bank b's top plates open.

@@ -24,8 +24,8 @@ Runs and CPU time
      - the sign-off run, extracted core
    * - residue
      - 12: four corners, and eight mismatch samples at typical
-     - 735 s
-     - about 8,800 s
+     - 484 s, against 703 s for the earlier deck in a run beside it
+     - about 5,800 s
      - ``signoff sim`` at typical, extracted core
    * - supply
      - 1: typical
@@ -60,7 +60,7 @@ Runs and CPU time
    * - total
      - 38, and two reruns for the planted fault
      -
-     - about 29,000 s, 8.1 CPU-hours
+     - about 26,000 s, 7.2 CPU-hours
      -
 
 signoff/ra_core.toml adds the loop bench at four corners on the extracted core, the kit's DRC, LVS and a C-only extraction of the drawn core, and the planted layout fault, which LVS catches. Together they take about three minutes of wall time.

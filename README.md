@@ -70,7 +70,7 @@ These shortfalls against the plan's budgets are not rows of the specification. E
 | OTA DC gain at ±0.45 V output | 64 dB | 63.1 dB typical, 64.6 slow_cold, 58.7 slow_hot, 58.1 fast_hot, after three recorded attempts on sg13_lv devices (doc/attempts/ota-headroom.md) | loop bench, extracted core, sign-off run |
 | Control logic current | 5 uA | 14.6 uA (no clock gating yet) | OpenSTA on the synthesized netlist, typical Liberty, second conversion of the supply bench in the sign-off run |
 | One converter run | 1,900 s of CPU | 1,975 to 2,826 s | converter bench, extracted core, sign-off run |
-| One residue run | a third of 748 s | 735 s at typical on a loaded machine, 541 s on the schematic core | `signoff sim`, typical |
+| One residue run | 300 s of CPU | 484 s at typical on the extracted core, 703 s for the earlier deck in a run beside it, 299 s on the schematic core; the floor at the deck's tolerances is near 400 s after three recorded attempts, described in Residue bench run time | `signoff sim`, typical |
 | Whole CI run | 60 minutes | 74 min 44 s | clean-clone `.ci/run` on 8 cores |
 | Trim word with 0.3 LSB rms input noise | within one word | 86 of 100 noise seeds | tests/test_trim.py |
 
