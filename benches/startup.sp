@@ -4,6 +4,10 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 * the bench reference runs from the same supply: its 1 uA rises with the ramp and needs
 * 50 mV of compliance, so the bias must start from a reference that is still coming up
 biref vdd iref i='1u*min(1, v(vdd)/{vdd})*min(1, max(0, v(vdd, iref))/0.05)'
+* a 1 Tohm shunt on every node, which a 1 pF node would need a second to feel, lets the
+* operating point at zero supply converge without the transient fallback at slow_cold
+.option rshunt=1e12
+
 .include $ROOT/spice/ra_core.spice
 .include $ROOT/spice/flash.spice
 .include $ROOT/spice/asscyc10_analog.spice
