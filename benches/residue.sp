@@ -13,7 +13,7 @@
 .param cycle=0.5u
 .param edge=1n
 .param period=20u
-.csparam points=45
+.csparam points=41
 .csparam cycle=0.5u
 .csparam period=20u
 
@@ -62,44 +62,40 @@ cwire_vcmc vcmc 0 40f
 
 * differential input staircase, changed on the edges of cycle 38, while the input
 * switches are open
-* the end segments step by 25 mV so that each keeps five points within 0.8 V
+* the end segments span half the output range, so they keep three points
 vstair stair 0 pwl(0 -0.8
-+ 19u -0.8 {19u+edge} -0.775
-+ 39u -0.775 {39u+edge} -0.75
-+ 59u -0.75 {59u+edge} -0.725
-+ 79u -0.725 {79u+edge} -0.7
-+ 119u -0.7 {119u+edge} -0.65
-+ 139u -0.65 {139u+edge} -0.6
-+ 159u -0.6 {159u+edge} -0.55
-+ 179u -0.55 {179u+edge} -0.5
-+ 219u -0.5 {219u+edge} -0.45
-+ 239u -0.45 {239u+edge} -0.4
-+ 259u -0.4 {259u+edge} -0.35
-+ 279u -0.35 {279u+edge} -0.3
-+ 319u -0.3 {319u+edge} -0.25
-+ 339u -0.25 {339u+edge} -0.2
-+ 359u -0.2 {359u+edge} -0.15
-+ 379u -0.15 {379u+edge} -0.1
-+ 419u -0.1 {419u+edge} -0.05
-+ 439u -0.05 {439u+edge} 0
-+ 459u 0 {459u+edge} 0.05
-+ 479u 0.05 {479u+edge} 0.1
-+ 519u 0.1 {519u+edge} 0.15
-+ 539u 0.15 {539u+edge} 0.2
-+ 559u 0.2 {559u+edge} 0.25
-+ 579u 0.25 {579u+edge} 0.3
-+ 619u 0.3 {619u+edge} 0.35
-+ 639u 0.35 {639u+edge} 0.4
-+ 659u 0.4 {659u+edge} 0.45
-+ 679u 0.45 {679u+edge} 0.5
-+ 719u 0.5 {719u+edge} 0.55
-+ 739u 0.55 {739u+edge} 0.6
-+ 759u 0.6 {759u+edge} 0.65
-+ 779u 0.65 {779u+edge} 0.7
-+ 819u 0.7 {819u+edge} 0.725
-+ 839u 0.725 {839u+edge} 0.75
-+ 859u 0.75 {859u+edge} 0.775
-+ 879u 0.775 {879u+edge} 0.8)
++ 19u -0.8 {19u+edge} -0.75
++ 39u -0.75 {39u+edge} -0.7
++ 79u -0.7 {79u+edge} -0.65
++ 99u -0.65 {99u+edge} -0.6
++ 119u -0.6 {119u+edge} -0.55
++ 139u -0.55 {139u+edge} -0.5
++ 179u -0.5 {179u+edge} -0.45
++ 199u -0.45 {199u+edge} -0.4
++ 219u -0.4 {219u+edge} -0.35
++ 239u -0.35 {239u+edge} -0.3
++ 279u -0.3 {279u+edge} -0.25
++ 299u -0.25 {299u+edge} -0.2
++ 319u -0.2 {319u+edge} -0.15
++ 339u -0.15 {339u+edge} -0.1
++ 379u -0.1 {379u+edge} -0.05
++ 399u -0.05 {399u+edge} 0
++ 419u 0 {419u+edge} 0.05
++ 439u 0.05 {439u+edge} 0.1
++ 479u 0.1 {479u+edge} 0.15
++ 499u 0.15 {499u+edge} 0.2
++ 519u 0.2 {519u+edge} 0.25
++ 539u 0.25 {539u+edge} 0.3
++ 579u 0.3 {579u+edge} 0.35
++ 599u 0.35 {599u+edge} 0.4
++ 619u 0.4 {619u+edge} 0.45
++ 639u 0.45 {639u+edge} 0.5
++ 679u 0.5 {679u+edge} 0.55
++ 699u 0.55 {699u+edge} 0.6
++ 719u 0.6 {719u+edge} 0.65
++ 739u 0.65 {739u+edge} 0.7
++ 779u 0.7 {779u+edge} 0.75
++ 799u 0.75 {799u+edge} 0.8)
 
 * input sources, 1 kOhm a side
 evinp sourcep vcm stair 0 0.5
@@ -136,24 +132,24 @@ vcmfb_p2 cmfb_p2_in 0 pwl(0 0
 + {38*cycle} 0 {38*cycle+edge} {vdd} {39*cycle} {vdd} {39*cycle+edge} 0
 + {period} 0) r=0
 
-* forced step code, segments k = -4 to 4 in turn, five points each
-* unit j is on vrefp from point 5 (j + 1) on and on vrefn before
-va_dacp0 a_dacp0_in 0 pulse(0 {vdd} {5*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
-va_dacp1 a_dacp1_in 0 pulse(0 {vdd} {10*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
-va_dacp2 a_dacp2_in 0 pulse(0 {vdd} {15*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
-va_dacp3 a_dacp3_in 0 pulse(0 {vdd} {20*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
-va_dacp4 a_dacp4_in 0 pulse(0 {vdd} {25*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
-va_dacp5 a_dacp5_in 0 pulse(0 {vdd} {30*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
-va_dacp6 a_dacp6_in 0 pulse(0 {vdd} {35*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
-va_dacp7 a_dacp7_in 0 pulse(0 {vdd} {40*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
-va_dacn0 a_dacn0_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 5)
-va_dacn1 a_dacn1_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 10)
-va_dacn2 a_dacn2_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 15)
-va_dacn3 a_dacn3_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 20)
-va_dacn4 a_dacn4_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 25)
-va_dacn5 a_dacn5_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 30)
-va_dacn6 a_dacn6_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 35)
-va_dacn7 a_dacn7_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 40)
+* forced step code, segments k = -4 to 4 in turn, five points each and three at the ends
+* unit j is on vrefp from point 5 j + 3 on and on vrefn before
+va_dacp0 a_dacp0_in 0 pulse(0 {vdd} {3*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp1 a_dacp1_in 0 pulse(0 {vdd} {8*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp2 a_dacp2_in 0 pulse(0 {vdd} {13*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp3 a_dacp3_in 0 pulse(0 {vdd} {18*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp4 a_dacp4_in 0 pulse(0 {vdd} {23*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp5 a_dacp5_in 0 pulse(0 {vdd} {28*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp6 a_dacp6_in 0 pulse(0 {vdd} {33*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacp7 a_dacp7_in 0 pulse(0 {vdd} {38*period+16*cycle} {edge} {edge} {23*cycle-edge} {period})
+va_dacn0 a_dacn0_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 3)
+va_dacn1 a_dacn1_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 8)
+va_dacn2 a_dacn2_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 13)
+va_dacn3 a_dacn3_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 18)
+va_dacn4 a_dacn4_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 23)
+va_dacn5 a_dacn5_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 28)
+va_dacn6 a_dacn6_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 33)
+va_dacn7 a_dacn7_in 0 pulse(0 {vdd} {16*cycle} {edge} {edge} {23*cycle-edge} {period} 38)
 
 * enable drivers
 ra_top a_top_in a_top_a 1k

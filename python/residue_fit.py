@@ -9,8 +9,10 @@ LSB_V = 0.8 / 512
 LOWEST_SEGMENT = -4
 HIGHEST_SEGMENT = 4
 
-# two rows a segment fit any bow exactly, so five is the least
+# two rows a segment fit any bow exactly, so five is the least; the end segments span
+# half the output range, so three
 LEAST_ROWS = 5
+LEAST_END_ROWS = 3
 
 
 class FitError(Exception):
@@ -50,8 +52,9 @@ def fit(rows):
     segments = sorted({k for k, _, _ in rows})
     for segment in segments:
         count = sum(1 for k, _, _ in rows if k == segment)
-        if count < LEAST_ROWS:
-            raise FitError(f"segment {segment} has {count} rows, at least {LEAST_ROWS} are needed")
+        least = LEAST_END_ROWS if segment in (LOWEST_SEGMENT, HIGHEST_SEGMENT) else LEAST_ROWS
+        if count < least:
+            raise FitError(f"segment {segment} has {count} rows, at least {least} are needed")
 
     column = {segment: 1 + i for i, segment in enumerate(segments)}
     design = np.zeros((len(rows), 1 + len(segments)))

@@ -99,6 +99,17 @@ class DacLevels(unittest.TestCase):
         self.assertEqual(names, expected)
 
 
+class EndSegments(unittest.TestCase):
+    def test_three_rows_at_each_end(self):
+        # the end segments' half at 0.2 V output steps, with levels of +1 LSB at k = -4 and
+        # -0.5 LSB at k = 3
+        result, figures = run("three_row_ends.txt")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures["gain"], 3.98, places=4)
+        self.assertAlmostEqual(figures["dac_level_k_m4_lsb"] - figures["dac_level_k_0_lsb"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["dac_level_k_p3_lsb"] - figures["dac_level_k_0_lsb"], -0.5, delta=0.01)
+
+
 class Refusals(unittest.TestCase):
     def assertRefused(self, name, words):
         result, _ = run(name)
@@ -117,6 +128,9 @@ class Refusals(unittest.TestCase):
 
     def test_segment_outside_range(self):
         self.assertRefused("outside_segment.txt", "segment 5")
+
+    def test_end_segment_of_two_rows(self):
+        self.assertRefused("two_row_end.txt", "segment -4 has 2 rows")
 
     def test_segment_of_four_rows(self):
         self.assertRefused("short_segment.txt", "segment 1 has 4 rows")
