@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numerical models. Each finding that held is kept here with its failing case, its severity, the fix and the test or run that covers it. A second reading of the plan added C1 to C3, and a review of the first converter that ran at every corner added R9 to R21.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numerical models. Each finding that held is kept here with its failing case, its severity, the fix and the test or run that covers it. A second reading of the plan added C1 to C3, the first converter runs C4, and a review of the first converter that ran at every corner added R9 to R21.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - An ideal 1 uA reference feeds iref from zero supply and the bench times only currents, so a dead bias cannot fail the row.
      - medium
      - The reference current rises with the supply and needs 50 mV of compliance, and the bench waits for every bias voltage, vcmi, vcmc and the output common mode, each of which must end inside its window.
-     - The startup bench. A copy with the reference current at zero printed no figure (run once outside CI). The row now misses 20 us and is listed.
+     - The startup bench, which powers up the whole analog macro with the extracted core and the logic's reset state, releases the reset at 4 us and runs the idle refresh. A copy with the reference current at zero printed no figure (run once outside CI). The row first missed 20 us (36.45 us) because the sense capacitors held the bias of the moment of release and a refresh removed a fifth of the error. With a 0.8 uA common-mode string, refresh capacitors equal to the sense capacitors and an idle refresh every cycle it gives 10.45 to 14.45 us at every corner and at the crossed corners.
    * - R15
      - The loop bench's dc path follows v(vcmi), and an off top-plate switch closes a positive loop through it, so at ff, 105 C, 1.08 V vcmi settles at -0.53 V.
      - medium
@@ -126,11 +126,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The sign-off run takes 92 minutes, and one typical converter run costs 3,829 s of CPU with 21 of 118 rising clock edges stepped over.
      - high
      - The converter deck's clock is a PWL that rises in 2 ns and falls over the rest of the cycle, so every rising edge is resolved and the falling edge sets no breakpoint. It integrates with the trapezoidal method, starts three edges after the reset, and the residue deck reads at the converter's own edge with its largest step raised.
-     - doc/simulation_budget.rst and the wall time of each sign-off run.
+     - doc/simulation_budget.rst and the wall time of each sign-off run. Magic extracts every finger as its own transistor, 228 in the core against 43 in its schematic, so the benches of signoff/asscyc10.toml simulate the extraction with parallel fingers merged into one instance with m (python/merge_parallel.py, 59 instances), which took the residue bench from 703 to 510 s at typical with equal figures.
    * - R21
      - A bottom-plate wire that couples 1 fF into a top plate moves a DAC level by 0.67 % of a unit, and the schematic carries no plate parasitics.
      - medium
      - The drawn core runs every bottom-plate wire on metal3 under a grounded metal4 shield, and the summing-node trunks between grounded guards.
      - The C-only extraction gives at most 0.058 fF from another side's bottom-plate wire into a top plate; residue.dac_level_lsb on the extracted core.
+
+   * - C4
+     - The summing nodes float in reset and in idle, held only by the charge that the operating point or power-up leaves. A converter run that found its operating point with every switch open read the first conversion of each process 0.47 to 0.51 LSB high, and the tester pairs put that offset on the fitted step, which moved the trim word by about +5.
+     - medium
+     - The converter deck finds its operating point with the reset's switch settings and bank B cleared, the state a conversion leaves, and each process's first conversion falls on an outer tester input of its side, where a common offset leaves the step alone. The first conversion after power-up, where the startup bench leaves the summing nodes near -0.07 V, is not simulated and is to be discarded.
+     - ``tests/test_benches.py`` (the pairing gives a zero step for a common first-conversion offset, the old pairing 1.4 times it) and ``tests/test_converter_deck.py`` (the deck's reset settings match the logic's reset). Listed in signoff/pending until a sign-off run confirms the INL.
 
 The plan's 64 dB is the OTA's DC gain, and its loop gain is 49.6 dB. The loop and noise benches need bench-only DC paths for the floating summing and CMFB nodes.

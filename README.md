@@ -114,7 +114,7 @@ A conversion takes 100 cycles of the 2 MHz clock. Every switch enable is a regis
 | 85 to 93 | step 5 | decide, then a short amplify whose error is divided by 1024 at the input |
 | 94 to 99 | final | sixth decision, code and step codes registered, done at cycle 99; bank B is cleared and holds the OTA |
 
-The CMFB capacitors are refreshed every four cycles, in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins up to three cycles after start rises, and a conversion of 100 cycles keeps that phase. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before any top plates open.
+The CMFB capacitors are refreshed in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. During a conversion they follow the table below, a refresh every four cycles. In idle the two phases alternate every cycle, so that the common mode settles twice as fast after power-up and after a reset. The refresh capacitors equal the sense capacitors, so each refresh removes half of the common-mode error. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins up to three cycles after start rises, and a conversion of 100 cycles keeps that phase. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before any top plates open.
 
 | Cycle (conversion cycle mod 4) | cmfb_p1 | cmfb_p2 | Action |
 |---|---|---|---|
@@ -123,7 +123,9 @@ The CMFB capacitors are refreshed every four cycles, in idle as well as during c
 | 2 | low | high, except in cycles 10, 34, 50, 66, 82 and 90 | the refresh capacitors share their charge with the CMFB capacitors |
 | 3 | low | low | |
 
-An asynchronous reset returns every switch to its idle state and holds cmfb_p1 and cmfb_p2 both high. Both switches of each refresh path then conduct, which ties the OTA outputs to vcm and the CMFB control node to the bias of the NMOS sources, so the sense capacitors keep their refreshed voltage however long the reset lasts. Both phases fall on the first clock edge after the reset is released, and the first conversion starts on the fourth edge at the earliest.
+An asynchronous reset returns every switch to its idle state and holds cmfb_p1 and cmfb_p2 both high. Both switches of each refresh path then conduct, which ties the OTA outputs to vcm and the CMFB control node to the bias of the NMOS sources, so the sense capacitors keep their refreshed voltage however long the reset lasts. On the first clock edge after the reset is released cmfb_p1 falls and the idle refresh begins with cmfb_p2, and the first conversion starts on the fourth edge at the earliest.
+
+At power-up rst_n must be held low until the supply is within range, and released with the clock running. The startup bench ramps the supply from 0 to its corner value in 2 us with the reference current rising with it, holds the reset until 4 us, and then runs the idle refresh. Every bias current, the supply current, vbp, vbpc, vbnc, vbn, vcmi, vcmc and the CMFB control node settle to 1 % and the output common mode to 2 mV within 14.45 us at the worst corner. The summing nodes' common mode is held only by charge in reset and in idle, and after power-up it sits near -0.07 V (startup bench, typical). A conversion clears most of that charge through bank B, and the first conversion after power-up has not been simulated, so it should be discarded.
 
 ## Building and testing
 

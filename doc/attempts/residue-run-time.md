@@ -27,3 +27,8 @@ Run beside the earlier deck at typical, this deck took 484 s against 703 s. The 
 ## Result
 
 The bench misses 300 s. Ramps of 10 ns would save another tenth of the iterations (5,360 against 5,966 on the first three points at typical), but ramps of 2 ns already gave numerical errors above 20 uV at fast_hot. The floor at the deck's tolerances is near 400 s, set by 36 resolved edges a point of about 18 time points each, three Newton iterations a time point and 654 PSP instances an iteration.
+
+## After the attempts
+
+The floor above was set by 654 PSP instances an iteration. Merging the parallel fingers of the extracted core (python/merge_parallel.py) and keeping three points in each end segment, which the residue definition allows, brought one run at typical to 274 s of CPU on the extracted core, within the budget (failure note Residue bench still above its simulation budget, last section).
+

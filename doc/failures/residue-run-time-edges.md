@@ -1,6 +1,6 @@
-# Residue bench still above its simulation budget
+# Residue bench above its simulation budget
 
-The plan gives the residue bench 300 s of CPU a run, about two fifths of its earlier 748 s on the schematic core. With 1 ns enable edges and trtol 20 the deck now takes 30,120 time points and 93,128 Newton iterations at typical on the extracted core, against 39,132 and 127,187 for the deck before this change, and 484 s of CPU against 703 s with the two run side by side (`signoff sim`, typical, extracted core, user and system time of the whole command). Its residues stay within 7 uV of the earlier deck at typical and within 16 uV at fast_hot. The bench still misses 300 s, and the floor below explains why.
+The plan gives the residue bench 300 s of CPU a run, about two fifths of its earlier 748 s on the schematic core. With 1 ns enable edges and trtol 20 the deck now takes 30,120 time points and 93,128 Newton iterations at typical on the extracted core, against 39,132 and 127,187 for the deck before this change, and 484 s of CPU against 703 s with the two run side by side (`signoff sim`, typical, extracted core, user and system time of the whole command). Its residues stay within 7 uV of the earlier deck at typical and within 16 uV at fast_hot. It still missed 300 s, for the reasons under Floor, until the extraction's fingers were merged and the end segments cut to their half (last section).
 
 ## Where the time goes
 
@@ -87,3 +87,7 @@ These two ran side by side with each other. The earlier deck took 687 s at typic
 ## Floor
 
 At the deck's tolerances an edge cannot ramp much slower than 1 ns without the numerical error above, so an edge costs about 18 time points, a point about 650, and the 45 points of the residue definition about 29,000 time points at three iterations each. At 654 PSP instances an iteration costs 4.3 to 7 ms, so a run cannot take much less than 400 s on the extracted core. Reaching 300 s would need fewer model evaluations an iteration, fewer iterations a time point than the three that every setting gave, or an edge that the drivers resolve in fewer time points, and none of the settings above gives that.
+
+## Merged fingers and the end segments' half
+
+Magic extracts every finger of the core as its own transistor, which made the 654 PSP instances of the floor above. The benches of signoff/asscyc10.toml now simulate the extraction with parallel fingers merged into one instance with m (python/merge_parallel.py), 59 transistors in the core instead of 228. Run side by side with the unmerged extraction on the earlier deck, the bench took 510 s against 703 s at typical with error_mv 0.00832 and 0.00836 mV and every DAC level within 0.0001 LSB. The end segments span half the output range, and the residue definition asks for their half, so they now keep three points at 0.2 V output steps instead of five at 0.1 V, 41 points in all. With both changes, this deck, and the refresh capacitors now equal to the sense capacitors, one run at typical took 274 s of CPU (87,227 iterations, extracted core, `signoff sim`), and the residues of the 41 points matched the same deck's 45-point run within 1 uV.
