@@ -1,6 +1,6 @@
 # Residue bench run time
 
-The budget is 300 s of CPU for one residue run at typical on the extracted core, and the residues must stay within 20 uV of the deck before these attempts (gear, reltol 5e-4, chgtol 1e-13, trtol 7, 0.2 ns enable edges, longest step 1 us). That deck took 687 s at typical and 701 s at fast_hot (`signoff sim`, extracted core, user and system time of the whole command), and 703 s at typical in the run beside the third attempt, with 39,132 time points and 127,187 iterations. Every attempt keeps the 45 points, the refresh schedule, every device, driver and load, and the operating point without transient fallback. The settings behind each attempt, and the ones that did not qualify, are in the failure note Residue bench still above its simulation budget.
+The budget is 300 s of CPU for one residue run at typical on the extracted core, and the residues must stay within 20 uV of the deck before these attempts (gear, reltol 5e-4, chgtol 1e-13, trtol 7, 0.2 ns enable edges, longest step 1 us). That deck took 687 s at typical and 701 s at fast_hot (`signoff sim`, extracted core, user and system time of the whole command), and 703 s at typical in the run beside the third attempt, with 39,132 time points and 127,187 iterations. Every attempt keeps the 45 points, the refresh schedule, every device, driver and load, and the operating point without transient fallback. The settings behind each attempt, and the ones that did not qualify, are in the failure note Residue bench above its simulation budget.
 
 ## Attempt 1: trtol 20
 
@@ -30,5 +30,5 @@ The bench misses 300 s. Ramps of 10 ns would save another tenth of the iteration
 
 ## After the attempts
 
-The floor above was set by 654 PSP instances an iteration. Merging the parallel fingers of the extracted core (python/merge_parallel.py) and keeping three points in each end segment, which the residue definition allows, brought one run at typical to 274 s of CPU on the extracted core, within the budget (failure note Residue bench still above its simulation budget, last section).
+The floor above was set by 654 PSP instances an iteration. Merging the parallel fingers of the extracted core (python/merge_parallel.py) and keeping three points in each end segment, which the residue definition allows, brought one run at typical to 274 s of CPU on the extracted core, within the budget (failure note Residue bench above its simulation budget, last section).
 
