@@ -74,11 +74,13 @@ cload7 d7 0 2f
 set num_threads=1
 save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 
-* bisection of all eight thresholds, one slot each per transient
+* bisection of all eight thresholds, one slot each per transient. five steps over 16 mV
+* either side leave 1 mV bins with edges on whole millivolts, so a threshold 15 mV or more
+* from its ideal ends in an outer bin, which counts as stuck at an end and voids the run
 setplot const
 let index = vector(8)
 let ideal = (2*index - 7)*0.1
-let span = 0.032
+let span = 0.016
 let low = ideal - span
 let high = ideal + span
 let decided = 0*index
@@ -87,9 +89,8 @@ let aborted = 0
 let unread = 0
 let points = 0
 let finished = 0
-let attempt = 0
 let iteration = 0
-while iteration < 7
+while iteration < 5
   let middle = (low + high)/2
   let m0 = middle[0]
   let m1 = middle[1]
@@ -110,31 +111,11 @@ while iteration < 7
   reset
   tran 100n 27u
 
-  * a transient stopped by the time step runs again on a finer step at a looser reltol,
-  * then with trapezoidal integration
+  * a transient stopped early leaves every later decision unread
   let points = length(time)
   let finished = time[points - 1]
-  let attempt = 0
-  while finished < 26.99e-6 & attempt < 2
-    echo "transient stopped at $&finished s, run again"
-    destroy all
-    if attempt = 0
-      option reltol=5e-4
-      reset
-      tran 20n 27u
-    else
-      option reltol=1e-4 method=trap
-      reset
-      tran 100n 27u
-    end
-    let points = length(time)
-    let finished = time[points - 1]
-    let attempt = attempt + 1
-  end
-  option reltol=1e-4 method=gear
-
-  * a transient stopped early leaves every later decision unread
   if finished < 26.99e-6
+    echo "transient stopped at $&finished s"
     let aborted = aborted + 1
   end
 
