@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The free-running CMFB refresh shares charge onto the outputs on a counter that is not tied to the conversion, so the output at the sampling edge moves by up to 8 mV with the refresh phase, about 20 trim steps.
      - high
      - The sequencer drives the refresh. A start from idle waits for the phase that puts cmfb_p1 in cycle 0, a conversion of 100 cycles keeps that phase, and cmfb_p2 is dropped in the four cycles before any top plates open.
-     - ``make gates-check`` counts charge sharing within four cycles of a sampling edge and conversions that start off the cmfb_p1 phase. The residue bench drives the same schedule and reads at the converter's own sampling edge. The recovery bench starts one conversion on each of the four phases of the idle refresh (row refresh_phase).
+     - ``make gates-check`` counts charge sharing within four cycles of a sampling edge and conversions that start off the cmfb_p1 phase. The residue bench drives the same schedule and reads at the converter's own sampling edge. The recovery bench starts one conversion on each of the four phases of the idle refresh (row refresh_phase). Since the idle refresh alternates every cycle, two of the four differ by one sixth decision at a numerical error of about 0.1 mV, and the row is listed (doc/failures/refresh-phase-start-edge.md).
    * - R10
      - Inputs on code centres and a fit of whole codes read an alternating ±0.49 LSB error as 0.000 LSB and a 1.45 LSB error at one input as 0.873 LSB.
      - high
@@ -137,6 +137,6 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The summing nodes float in reset and in idle, held only by the charge that the operating point or power-up leaves. A converter run that found its operating point with every switch open read the first conversion of each process 0.47 to 0.51 LSB high, and the tester pairs put that offset on the fitted step, which moved the trim word by about +5.
      - medium
      - The converter deck finds its operating point with the reset's switch settings and bank B cleared, the state a conversion leaves, and each process's first conversion falls on an outer tester input of its side, where a common offset leaves the step alone. The first conversion after power-up, where the startup bench leaves the summing nodes near -0.07 V, is not simulated and is to be discarded.
-     - ``tests/test_benches.py`` (the pairing gives a zero step for a common first-conversion offset, the old pairing 1.4 times it) and ``tests/test_converter_deck.py`` (the deck's reset settings match the logic's reset). Listed in signoff/pending until a sign-off run confirms the INL.
+     - ``tests/test_benches.py`` (the pairing gives a zero step for a common first-conversion offset, the old pairing 1.4 times it) and ``tests/test_converter_deck.py`` (the deck's reset settings match the logic's reset). The sign-off run gives inl_typical_mismatch 0.28 to 0.51 LSB at trim +4 in every sample.
 
 The plan's 64 dB is the OTA's DC gain, and its loop gain is 49.6 dB. The loop and noise benches need bench-only DC paths for the floating summing and CMFB nodes.

@@ -1,78 +1,66 @@
 Simulation budget
 =================
 
-A sign-off run simulates every bench of ``signoff/asscyc10.toml`` once for each corner that one of its rows names and once for each mismatch sample at the typical corner. CI runs the whole sign-off on 8 cores within 60 minutes, which is about 7 CPU-hours for every configuration together. The converter bench is the longest run of the set, so it starts first.
+A sign-off run simulates every bench of ``signoff/asscyc10.toml`` once for each corner that one of its rows names and once for each mismatch sample at the typical corner. CI runs the whole sign-off on 8 cores within 60 minutes, which is about 7 CPU-hours for every configuration together. signoff starts the benches in the order of the configuration, eight at a time, so the seven converter runs and the supply run start first.
 
-The converter's CPU figures below are the ones that the converter bench printed (cpu_s, the CPU time of its ngspice processes) in a clean-clone sign-off run of every configuration on this machine, with the residue amplifier core extracted from its layout. That run is named "the sign-off run" here. The other benches print no CPU figure, so their figures come from one ``signoff sim`` of the bench at the typical corner (user and system time of the whole command), each named in the table. The wall time of the whole sign-off is given below the table.
+The figures below come from the sign-off run, a clean-clone ``.ci/run`` on this machine, in which every bench simulates the residue amplifier core extracted from its layout with its parallel fingers merged. The converter and recovery benches print the CPU time of their ngspice processes, and the residue deck prints ngspice's own analysis time. For the other benches the table gives the wall time of each run from its folder's files, which is close to its CPU time because each is a single process. CPU time rises with the load: the residue run at typical, which shared the cores with the seven converter runs and their 28 processes, took 962 s, and the same deck took 274 s in a run alone.
 
 Runs and CPU time
 -----------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 30 22 12 24
+   :widths: 12 30 26 14
 
    * - Bench
      - Runs in one sign-off run
-     - CPU a run
-     - CPU in the sign-off run
-     - Run that gave the CPU figure
+     - CPU or wall time a run
+     - Total
    * - converter
      - 7: four corners, and three mismatch samples at typical
-     - 1,976 s typical, 2,826 s slow_cold, 1,975 s slow_hot, 2,125 s fast_hot; 2,017, 1,986 and 2,359 s in samples 1 to 3
-     - 15,264 s
-     - the sign-off run, extracted core
+     - 1,993 s typical, 1,968 s slow_cold, 1,883 s slow_hot, 2,184 s fast_hot; 1,995, 1,963 and 1,992 s in samples 1 to 3 (CPU)
+     - 13,978 s
    * - residue
      - 12: four corners, and eight mismatch samples at typical
-     - 484 s, against 703 s for the earlier deck in a run beside it
-     - about 5,800 s
-     - ``signoff sim`` at typical, extracted core
+     - 962 s typical, 411 to 504 s at the other corners, 393 to 448 s in the samples (analysis time)
+     - 5,649 s
    * - supply
      - 1: typical
-     - 272 s
-     - 272 s
-     - ``signoff sim`` at typical, schematic core, the OpenSTA power run included
+     - 250 s (CPU of the transient), 944 s wall with the OpenSTA power run while the converter runs shared the cores
+     - about 250 s
    * - recovery
      - 1: typical, eight processes side by side
-     - 1,153 s
-     - 1,153 s
-     - ``signoff sim`` at typical, schematic core
+     - 1,353 s (CPU)
+     - 1,353 s
    * - comparator
      - 5: slow_cold and fast_hot, and three mismatch samples at typical; 2 more for the planted comparator fault
-     - 472 s
-     - about 3,300 s
-     - ``signoff sim`` at fast_hot
-   * - loop
-     - 4: four corners
-     - under 30 s
-     - under 120 s
-     - ``signoff sim`` at typical, extracted core
+     - 558 to 637 s (wall)
+     - about 4,100 s
    * - startup
      - 4: four corners
-     - 10 s
-     - 40 s
-     - ``signoff sim`` at slow_cold
+     - 222 to 276 s (wall)
+     - about 1,000 s
+   * - loop
+     - 4: four corners
+     - 26 to 48 s (wall)
+     - about 150 s
    * - noise
      - 4: four corners
-     - not measured
-     - not measured
-     -
+     - 18 to 23 s (wall)
+     - about 85 s
    * - total
      - 38, and two reruns for the planted fault
      -
-     - about 26,000 s, 7.2 CPU-hours
-     -
+     - about 26,600 s, 7.4 CPU-hours
+   
+The signoff run of signoff/asscyc10.toml took 59 min 26 s: 3,168 s for the rows and 398 s for the planted comparator fault, whose two comparator runs end the run with six cores idle. signoff/ra_core.toml adds the loop bench at four corners on Magic's own extraction, the kit's DRC, LVS and a C-only extraction of the drawn core, and the planted layout fault, 33 s in all. The whole ``.ci/run`` took 60 min 39 s on 8 cores, 39 s over the 60 minutes of the plan.
 
-signoff/ra_core.toml adds the loop bench at four corners on the extracted core, the kit's DRC, LVS and a C-only extraction of the drawn core, and the planted layout fault, which LVS catches. Together they take about three minutes of wall time.
-
-In the sign-off run the signoff run of signoff/asscyc10.toml took 73 min 42 s of wall time, 3,834 s of it in the spec check's simulations and 588 s in the planted comparator fault, and that of signoff/ra_core.toml 40 s. The whole ``.ci/run`` took 74 min 44 s on 8 cores, against the 60 minutes that the plan allows. The converter runs fill seven slots of four processes each for the first half hour, so about 28 processes share the 8 cores and the residue, supply and comparator runs wait or slow down behind them.
-
-CPU time depends on how many other simulations share the cores: the two converter runs simulated the same conversions with the same raw codes, from decks that differ only in a stop 0.5 ns later, and one took 16 % more CPU time than the other. Before the changes described below, the converter bench took 2,824 s in a run of the same command and 2,403 s in a rerun of its eight decks, four side by side (tester processes 280 to 304 s each, DC processes 302 to 323 s each), on the same machine under similar load, and 3,829 s in an earlier sign-off run, in which about thirty simulations shared eight cores. Run at the same time, so that both saw the same load, the process of tester inputs +0.16 V and +0.175 V took 327 s with the earlier deck and 208 s with this one. The plan allows 1,900 s for one converter run, which one of the two runs met and the other did not. The converter at the other corners and in the mismatch samples is not measured yet, so its share of a sign-off run is not given.
+Magic extracts every finger of a multi-finger transistor as its own instance, 228 transistors in the core against 43 in its schematic. ``make layout`` therefore merges the parallel fingers of the extraction into one instance with m (python/merge_parallel.py), which the benches of signoff/asscyc10.toml simulate, 59 transistors in the core. Run side by side on the same residue deck, the merged extraction took 510 s of CPU and the unmerged one 703 s, with error_mv of 0.00832 and 0.00836 mV and every DAC level within 0.0001 LSB.
 
 Converter run
 -------------
 
-The converter bench simulates eight tester conversions, two to a process in four processes side by side, then eight DC conversions at the trim word in the same way. Each process starts from an operating point with reset asserted, releases the reset, and raises start at its third clock edge. About 90 % of the CPU time goes into loading the device models, mostly the PSP models of 997 MOSFETs (793 in the macro, 456 of them in the comparators, and 204 in the kit buffers), so the cost of a run follows its Newton iterations.
+The converter bench simulates eight tester conversions, two to a process in four processes side by side, then eight DC conversions at the trim word in the same way. Each process starts from an operating point with the reset's switch settings and bank B cleared, releases the reset, and raises start at its third clock edge. About 90 % of the CPU time goes into loading the device models, mostly the PSP models of 1,013 MOSFET instances (809 in the macro with the merged extraction of the core, 456 of them in the comparators, and 204 in the kit buffers), so the cost of a run follows its Newton iterations.
 
 Every rising clock edge costs about 24 time points even in a cycle where only the CMFB refresh switches: five within the 2 ns clock ramp, four more until the end of the bridges' 1 ns output ramp, and about fifteen while the step grows back from a tenth of a nanosecond to a few hundred nanoseconds. Cycles with a strobe or a bank change take 30 to 44. The falling clock edge drives nothing analog, so the clock falls linearly over the rest of the cycle and places no breakpoint of its own. Every rising edge has a time point at the end of its ramp, and the logic sees it within 0.6 ns of its 0.5 V crossing.
 

@@ -23,33 +23,35 @@ The residue amplifier uses the half-scale residue transfer characteristic with a
 
 ## Results
 
-Every figure below comes from the sign-off run, a clean-clone `.ci/run` of the circuits and benches of this version on 8 cores, which took 74 min 44 s. Its signoff run of signoff/asscyc10.toml took 73 min 42 s and ended SIGNOFF FAIL on inl_typical_mismatch, which was not on the pending list then and is now. The same run met drift_recovery, whose pending row was then removed. The run was not repeated after these two changes to the list. The converter, supply, recovery, residue and loop benches simulate the residue amplifier core extracted from its layout, and the noise, startup and comparator benches simulate schematics. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+Every figure below comes from the sign-off run, a clean-clone `.ci/run` of the circuits and benches of this version on 8 cores, which took 60 min 39 s. Its signoff run of signoff/asscyc10.toml took 59 min 26 s and ended SIGNOFF OPEN, and that of signoff/ra_core.toml took 33 s and ended SIGNOFF OPEN. The converter, supply, recovery, residue, loop, noise and startup benches simulate the residue amplifier core extracted from its layout, with its parallel fingers merged; the comparator bench and the other blocks are schematics. Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.974 LSB on the rounded codes, 0.683 LSB on the unrounded values (trim word +9) | converter bench, extracted core, typical; 1,976 s of CPU |
-| inl_corners | ±2 LSB | 0.974 typical, 0.455 slow_cold (trim -1), 0.936 slow_hot (+8), 0.936 fast_hot (+9); unrounded 0.683, 0.421, 0.366, 0.391 | converter bench, extracted core, every corner |
-| inl_typical_mismatch | ±1 LSB | missed: 1.121 (trim +9), 1.026 (+7) and 0.908 LSB (+8) in samples 1 to 3; unrounded 0.711, 0.552, 0.650 | converter bench, extracted core, three mismatch samples |
-| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.354 V at typical, 0.350 V slow_cold, 0.352 V slow_hot, 0.352 V fast_hot, 0.358 V in the samples | converter bench, extracted core |
-| residue_error at ±0.4 V | 0.8 mV | 0.0093 mV typical, 0.0101 slow_cold, 0.0173 slow_hot, 0.0346 fast_hot (stage gain 3.9850, 3.9880, 3.9791, 3.9734); 0.0077 to 0.0129 mV in samples 1 to 8, largest residue 0.4038 V | residue bench, extracted core |
-| DAC levels (residue.dac_level_lsb, no row) | | 0.026 LSB typical, at most 0.032 LSB at the corners, 0.080 to 0.193 LSB in samples 1 to 6 | residue bench, extracted core |
-| phase_margin, differential | 60 deg | 87.5 typical, 91.4 slow_cold, 88.2 slow_hot, 87.1 fast_hot | loop bench, extracted core |
-| phase_margin_cm | 60 deg | 84.1 typical, 87.4 slow_cold, 84.8 slow_hot, 84.9 fast_hot | loop bench, extracted core |
-| startup | 20 us | missed: 36.45 us at every corner, the end of the bench's window | startup bench, schematic |
-| noise, input-referred estimate | 400 uV rms | 113.5 typical, 100.1 slow_cold, 123.8 slow_hot, 134.8 fast_hot | noise bench (.noise and kT/C), schematic |
-| supply_current | 50 uA | 24.67 uA: 10.05 uA analog and drivers from the transient, 14.62 uA logic as a Liberty estimate, both over the second of two back-to-back conversions; the stretch goal of 25 uA is met. The bench reference draws 1.00 uA (iref) and 2.08 uA (vrefp), which are not included | supply bench, extracted core, typical |
-| comparator_threshold (project row) | 15 mV | 3.75 mV slow_cold, 2.75 mV fast_hot | comparator bench, schematic, vcmc from the bias block |
-| comparator_threshold_mismatch (project row) | 15 mV | 3.25 and 6.25 mV in samples 2 and 3; sample 1 gives no value (a transient stopped at a strobe) | comparator bench, schematic |
+| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.395 LSB on the rounded codes, 0.089 LSB on the unrounded values (trim word +4) | converter bench, extracted core, typical |
+| inl_corners | ±2 LSB | 0.395 typical, 0.455 slow_cold (trim +3), 0.467 slow_hot (+6), 0.505 fast_hot (+7); unrounded 0.089, 0.056, 0.105, 0.128 | converter bench, extracted core, every corner |
+| inl_typical_mismatch | ±1 LSB | 0.467, 0.508 and 0.281 LSB in samples 1 to 3 (trim +4 in each); unrounded 0.268, 0.155, 0.121 | converter bench, extracted core, three mismatch samples |
+| first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.351 V at every corner, 0.355 V in the samples | converter bench, extracted core |
+| residue_error at ±0.4 V | 0.8 mV | 0.0104 mV typical, 0.0100 slow_cold, 0.0215 slow_hot, 0.0408 fast_hot (stage gain 3.9851, 3.9880, 3.9790, 3.9732); 0.0095 to 0.0115 mV in samples 1 to 8 | residue bench, extracted core |
+| DAC levels (residue.dac_level_lsb, no row) | | 0.026 LSB typical, at most 0.033 LSB at the corners, 0.051 to 0.251 LSB in samples 1 to 8 | residue bench, extracted core |
+| phase_margin, differential | 60 deg | 87.6 typical, 91.4 slow_cold, 88.3 slow_hot, 87.2 fast_hot | loop bench, extracted core |
+| phase_margin_cm | 60 deg | 81.0 typical, 82.5 slow_cold, 81.6 slow_hot, 82.1 fast_hot | loop bench, extracted core |
+| startup | 20 us | 10.45 us typical, 14.45 slow_cold, 10.45 slow_hot, 10.45 fast_hot | startup bench, whole analog macro, extracted core |
+| noise, input-referred estimate | 400 uV rms | 111.6 typical, 97.8 slow_cold, 121.5 slow_hot, 132.7 fast_hot | noise bench (.noise and kT/C), extracted core |
+| supply_current | 50 uA | 25.38 uA: 10.73 uA analog and drivers from the transient, 14.64 uA logic as a Liberty estimate, both over the second of two back-to-back conversions; the stretch goal of 25 uA is missed by 0.38 uA. The bench reference draws 1.00 uA (iref) and 2.08 uA (vrefp), which are not included | supply bench, extracted core, typical |
+| comparator_threshold (project row) | 15 mV | 3.5 mV slow_cold, 2.5 mV fast_hot | comparator bench, schematic, vcmc from the bias block |
+| comparator_threshold_mismatch (project row) | 15 mV | 5.5, 3.5 and 6.5 mV in samples 1 to 3 | comparator bench, schematic |
 | reset_recovery (project row) | 1 LSB | 0.000 LSB: 712.375 after a reset in step 2, against the second of two conversions of 0.3125 V from the usual start (trim 0) | recovery bench, extracted core, typical |
-| drift_recovery (project row) | 1 LSB | 0.625 LSB: 712.625 and 713.000 after starts with the OTA outputs at vdd and at vss | recovery bench, extracted core, typical |
-| refresh_phase (project row) | 0 conversions | 0: one conversion started on each of the four phases of the idle refresh gives the same raw code | recovery bench, extracted core, typical |
+| drift_recovery (project row) | 1 LSB | 0.375 LSB: 712.750 and 712.125 after starts with the OTA outputs at vdd and at vss | recovery bench, extracted core, typical |
+| refresh_phase (project row) | 0 conversions | missed: 2 of 4 conversions differ by one unit of the sixth decision, 0.125 LSB, at a numerical error of about 0.1 mV (doc/failures/refresh-phase-start-edge.md) | recovery bench, extracted core, typical |
 | model rows, logic bench and flow | | not built | |
 
-The untrimmed offset and gain error of the best-fit line are 0.25 LSB and 0.038 % at typical and within 1.38 LSB and 0.042 % everywhere (converter bench, reported and not gated). The trim words of that run lie two to five words above the words that the residue bench's gains ask for, and four below at slow_cold. The first conversion of each converter process read 0.36 to 0.51 LSB off the later ones, because the deck found its operating point with every switch open, and the tester inputs were paired so that this offset moved the fitted step. The deck now starts from the reset's switch settings with bank B cleared, and the pairs put the first conversions on the outer inputs of each side, where an offset leaves the step alone. With that offset taken off the recorded conversions, the procedure picks +4 at typical and +5, +3 and +4 in the samples, and the recorded DC raw words give 0.281 LSB rounded INL at those words; a sign-off run has not yet confirmed these figures.
+The untrimmed offset and gain error of the best-fit line are 0.004 LSB and 0.123 % at typical and within 0.253 LSB and 0.123 % everywhere (converter bench, reported and not gated). Both planted faults are caught: the narrow comparator input device leaves the comparator bench without a figure at slow_cold and fast_hot, and LVS refuses the bridged bottom-plate track. The crossed corners of the specification's ranges are in doc/crossed_corners.rst.
+
+The first conversion of each converter process used to read 0.36 to 0.51 LSB off the later ones, because the deck found its operating point with every switch open, and the tester inputs were paired so that this offset moved the fitted step, which took the trim word to +9 at typical. The deck now starts from the reset's switch settings with bank B cleared, the state that a conversion leaves, and the pairs put the first conversions on the outer inputs of each side, where an offset leaves the step alone.
 
 ## Residue and linearity figures
 
-The residue bench forces each first-step code in turn and steps the input so that the output moves from -0.4 to +0.4 V in every segment, five points a segment, and reads the output at the edge where bank B's top plates open, on the sequencer's refresh schedule. residue.error_mv is the largest distance of the 45 residues from one fitted stage gain with an offset for each of the nine segments, so it removes the gain error and every segment's offset. Those offsets are the DAC level errors: residue.dac_level_lsb prints the largest of them against their mean, divided by the fitted gain, in LSB at the input, and the bench prints each segment's level beside it.
+The residue bench forces each first-step code in turn and steps the input so that the output moves from -0.4 to +0.4 V in 0.2 V steps in every segment, five points a segment and three in each end segment, which spans half the output range, and reads the output at the edge where bank B's top plates open, on the sequencer's refresh schedule. residue.error_mv is the largest distance of the 41 residues from one fitted stage gain with an offset for each of the nine segments, so it removes the gain error and every segment's offset. Those offsets are the DAC level errors: residue.dac_level_lsb prints the largest of them against their mean, divided by the fitted gain, in LSB at the input, and the bench prints each segment's level beside it.
 
 The converter bench converts eight DC inputs that sit 0.26 to 0.38 LSB off their code centres and leave first-step residues of alternating sign near ±0.35 and ±0.2 V. converter.inl_lsb judges the rounded codes against their best-fit line, and converter.inl_fine_lsb gives the same figure for the unrounded values at 1/8 LSB.
 
@@ -69,9 +71,9 @@ These shortfalls against the plan's budgets are not rows of the specification. E
 |---|---|---|---|
 | OTA DC gain at ±0.45 V output | 64 dB | 63.1 dB typical, 64.6 slow_cold, 58.7 slow_hot, 58.1 fast_hot, after three recorded attempts on sg13_lv devices (doc/attempts/ota-headroom.md) | loop bench, extracted core, sign-off run |
 | Control logic current | 5 uA | 14.6 uA (no clock gating yet) | OpenSTA on the synthesized netlist, typical Liberty, second conversion of the supply bench in the sign-off run |
-| One converter run | 1,900 s of CPU | 1,975 to 2,826 s | converter bench, extracted core, sign-off run |
-| One residue run | 300 s of CPU | 484 s at typical on the extracted core, 703 s for the earlier deck in a run beside it, 299 s on the schematic core; the floor at the deck's tolerances is near 400 s after three recorded attempts, described in Residue bench run time | `signoff sim`, typical |
-| Whole CI run | 60 minutes | 74 min 44 s | clean-clone `.ci/run` on 8 cores |
+| One converter run | 1,900 s of CPU | 1,993 s at typical, 1,883 to 2,184 s at the other corners and in the samples | converter bench, extracted core, sign-off run |
+| One residue run | 300 s of CPU | 274 s at typical in a run alone (`signoff sim`); in the sign-off run ngspice's analysis time was 394 to 503 s, and 961 s for the typical run, which shared the cores with the seven converter runs | residue bench, extracted core |
+| Whole CI run | 60 minutes | 60 min 39 s | clean-clone `.ci/run` on 8 cores |
 | Trim word with 0.3 LSB rms input noise | within one word | 86 of 100 noise seeds | tests/test_trim.py |
 
 ## Ports
