@@ -65,8 +65,8 @@ The eight tester conversions in the new order, run with the converter deck befor
 
 The eight DC inputs, run with the changed deck at word +4 (typical, sign-off run's extracted core, 1,030 s of CPU), give an INL of 0.505 LSB on the rounded codes and 0.089 LSB on the unrounded values, an offset of 0.13 LSB and a gain error of 0.080 %. Word +4 also gives the smallest unrounded INL of the words from +1 to +7 on these raw words (0.224 at +1, 0.244 at +7). The tester conversions have not been run with the changed deck.
 
+In the sign-off run with both fixes, and with the refresh capacitors equal to the sense capacitors, the procedure picked +4 at typical and in the three mismatch samples, +3 at slow_cold, +6 at slow_hot and +7 at fast_hot. inl_lsb was 0.395 LSB at typical, 0.281 to 0.508 LSB in the samples and at most 0.505 LSB at the corners (converter bench, extracted core).
+
 ## Open
 
 In reset and in idle the summing nodes and bank B's top plates float, so after a long reset or idle leakage can move them as it moved them in the operating point above, and the first conversion would carry the error. A reset that clears bank B, as the deck's operating point now does, would define them in reset; idle would still need its own answer. Neither has been simulated over a long reset or idle.
-
-In the sign-off run with both fixes, and with the refresh capacitors equal to the sense capacitors, the procedure picked +4 at typical and in the three mismatch samples, +3 at slow_cold, +6 at slow_hot and +7 at fast_hot. inl_lsb was 0.395 LSB at typical, 0.281 to 0.508 LSB in the samples and at most 0.505 LSB at the corners (converter bench, extracted core).
