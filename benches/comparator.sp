@@ -74,13 +74,13 @@ cload7 d7 0 2f
 set num_threads=1
 save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 
-* bisection of all eight thresholds, one slot each per transient. five steps over 16 mV
-* either side leave 1 mV bins with edges on whole millivolts, so a threshold 15 mV or more
-* from its ideal ends in an outer bin, which counts as stuck at an end and voids the run
+* bisection of all eight thresholds, one slot each per transient. four steps over 120/7 mV
+* either side leave bins of 15/7 mV, so the outer bins begin 15 mV from the ideal and a
+* threshold 15 mV or more off is stuck at an end, which voids the run
 setplot const
 let index = vector(8)
 let ideal = (2*index - 7)*0.1
-let span = 0.016
+let span = 0.12/7
 let low = ideal - span
 let high = ideal + span
 let decided = 0*index
@@ -90,7 +90,7 @@ let unread = 0
 let points = 0
 let finished = 0
 let iteration = 0
-while iteration < 5
+while iteration < 4
   let middle = (low + high)/2
   let m0 = middle[0]
   let m1 = middle[1]
