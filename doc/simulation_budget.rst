@@ -53,7 +53,7 @@ Runs and CPU time
      -
      - about 26,600 s, 7.4 CPU-hours
    
-The signoff run of signoff/asscyc10.toml took 59 min 26 s: 3,168 s for the rows and 398 s for the planted comparator fault, whose two comparator runs end the run with six cores idle. signoff/ra_core.toml adds the loop bench at four corners on Magic's own extraction, the kit's DRC, LVS and a C-only extraction of the drawn core, and the planted layout fault, 33 s in all. The whole ``.ci/run`` took 60 min 39 s on 8 cores, 39 s over the 60 minutes of the plan.
+The signoff run of signoff/asscyc10.toml took 59 min 26 s: 3,168 s for the rows and 398 s for the planted comparator fault, whose two comparator runs end the run with six cores idle. signoff/ra_core.toml adds the loop bench at four corners on Magic's own extraction, the kit's DRC, LVS and a C-only extraction of the drawn core, and the planted layout fault, 33 s in all. The whole ``.ci/run`` took 60 min 39 s on 8 cores. With the comparator bench cut to four steps and the two configurations run side by side, a second clean-clone run took 58 min 17 s, the asscyc10 signoff run 57 min 18 s with 316 s for the planted fault.
 
 Magic extracts every finger of a multi-finger transistor as its own instance, 228 transistors in the core against 43 in its schematic. ``make layout`` therefore merges the parallel fingers of the extraction into one instance with m (python/merge_parallel.py), which the benches of signoff/asscyc10.toml simulate, 59 transistors in the core. Run side by side on the same residue deck, the merged extraction took 510 s of CPU and the unmerged one 703 s, with error_mv of 0.00832 and 0.00836 mV and every DAC level within 0.0001 LSB.
 

@@ -11,3 +11,5 @@ The transient of that seventh step stops at 8.5013 us every time it is run alone
 ## Fix
 
 The reruns inside the deck are removed, because `signoff sim` voids a run with an aborted transient in its log whatever the deck does next. The search now takes five steps over 16 mV either side of each ideal threshold, which leaves 1 mV bins with edges on whole millivolts, so a threshold 15 mV or more off ends in an outer bin and voids the run. Its transients fall at other times than the seven-step search's, and typical, slow_cold, fast_hot and the three mismatch samples all ran through: 1.5, 3.5 and 2.5 mV and 3.5 to 6.5 mV in the samples (comparator bench, schematic, `signoff sim`). The stop itself is not removed, so a later change of the search or the circuit can meet it again.
+
+The search was then cut to four steps over 120/7 mV either side, whose bins of 15/7 mV put the outer bins' inner edges at exactly 15 mV, so that a threshold 15 mV or more off still voids the run. In the second clean-clone run of this version it gave 3.2 mV at slow_cold and fast_hot and 5.4, 3.2 and 5.4 mV in the samples, without a stop.
