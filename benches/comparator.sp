@@ -1,5 +1,4 @@
 comparator thresholds of the flash
-.include $ROOT/spice/flash.spice
 
 * a 1 Tohm shunt on every node, which a 150 fF gate would need 150 ms to feel; without it
 * the strobe stopped the fast_hot search once with "timestep too small" at vcmc
@@ -26,22 +25,43 @@ cwire_vrefn vrefn 0 100f
 iref vdd iref 1u
 xbias iref vbp vbpc vbnc vbn vcmi vcmc vdd vss bias
 
-* signal, one slot of 3 us for each comparator after a first slot that warms up the latches,
-* common mode 20 mV above vcm
+* signal, common mode 20 mV above vcm. each comparator gets its own source, so one strobe
+* decides all eight at their own search points; the flash's shared 5 kOhm source is
+* eight 40 kOhm sources, which keeps the sampling time constant of each comparator
 .param vcm_signal=0.62
 .param vd0=-0.7 vd1=-0.5 vd2=-0.3 vd3=-0.1 vd4=0.1 vd5=0.3 vd6=0.5 vd7=0.7
-vsignal_p sp 0 pwl(0 {vcm_signal+vd0/2}
-+ 5.6u {vcm_signal+vd0/2} 5.61u {vcm_signal+vd1/2} 8.6u {vcm_signal+vd1/2} 8.61u {vcm_signal+vd2/2}
-+ 11.6u {vcm_signal+vd2/2} 11.61u {vcm_signal+vd3/2} 14.6u {vcm_signal+vd3/2} 14.61u {vcm_signal+vd4/2}
-+ 17.6u {vcm_signal+vd4/2} 17.61u {vcm_signal+vd5/2} 20.6u {vcm_signal+vd5/2} 20.61u {vcm_signal+vd6/2}
-+ 23.6u {vcm_signal+vd6/2} 23.61u {vcm_signal+vd7/2})
-vsignal_n sn 0 pwl(0 {vcm_signal-vd0/2}
-+ 5.6u {vcm_signal-vd0/2} 5.61u {vcm_signal-vd1/2} 8.6u {vcm_signal-vd1/2} 8.61u {vcm_signal-vd2/2}
-+ 11.6u {vcm_signal-vd2/2} 11.61u {vcm_signal-vd3/2} 14.6u {vcm_signal-vd3/2} 14.61u {vcm_signal-vd4/2}
-+ 17.6u {vcm_signal-vd4/2} 17.61u {vcm_signal-vd5/2} 20.6u {vcm_signal-vd5/2} 20.61u {vcm_signal-vd6/2}
-+ 23.6u {vcm_signal-vd6/2} 23.61u {vcm_signal-vd7/2})
-rsignal_p sp outp 5k
-rsignal_n sn outn 5k
+vsignal_p0 sp0 0 {vcm_signal+vd0/2}
+vsignal_n0 sn0 0 {vcm_signal-vd0/2}
+rsignal_p0 sp0 outp0 40k
+rsignal_n0 sn0 outn0 40k
+vsignal_p1 sp1 0 {vcm_signal+vd1/2}
+vsignal_n1 sn1 0 {vcm_signal-vd1/2}
+rsignal_p1 sp1 outp1 40k
+rsignal_n1 sn1 outn1 40k
+vsignal_p2 sp2 0 {vcm_signal+vd2/2}
+vsignal_n2 sn2 0 {vcm_signal-vd2/2}
+rsignal_p2 sp2 outp2 40k
+rsignal_n2 sn2 outn2 40k
+vsignal_p3 sp3 0 {vcm_signal+vd3/2}
+vsignal_n3 sn3 0 {vcm_signal-vd3/2}
+rsignal_p3 sp3 outp3 40k
+rsignal_n3 sn3 outn3 40k
+vsignal_p4 sp4 0 {vcm_signal+vd4/2}
+vsignal_n4 sn4 0 {vcm_signal-vd4/2}
+rsignal_p4 sp4 outp4 40k
+rsignal_n4 sn4 outn4 40k
+vsignal_p5 sp5 0 {vcm_signal+vd5/2}
+vsignal_n5 sn5 0 {vcm_signal-vd5/2}
+rsignal_p5 sp5 outp5 40k
+rsignal_n5 sn5 outn5 40k
+vsignal_p6 sp6 0 {vcm_signal+vd6/2}
+vsignal_n6 sn6 0 {vcm_signal-vd6/2}
+rsignal_p6 sp6 outp6 40k
+rsignal_n6 sn6 outn6 40k
+vsignal_p7 sp7 0 {vcm_signal+vd7/2}
+vsignal_n7 sn7 0 {vcm_signal-vd7/2}
+rsignal_p7 sp7 outp7 40k
+rsignal_n7 sn7 outn7 40k
 vinp vinp 0 0.6
 vinn vinn 0 0.6
 
@@ -57,8 +77,48 @@ xbuffer_sample sample sample_q vdd vss sg13g2_buf_1
 xbuffer_tap tap tap_q vdd vss sg13g2_buf_1
 xbuffer_strobe strobe strobe_q vdd vss sg13g2_buf_1
 
-xflash vinp vinn outp outn vrefp vrefn vcmc sel_in sel_out tap sample strobe
-+ d0 d1 d2 d3 d4 d5 d6 d7 vdd vss flash
+* the flash of spice/flash.spice with the signal nets split, and its wiring estimates
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss ladder
+xcomparator0 vinp vinn outp0 outn0 t1 t15 vcmc sel_in sel_out tap sample strobe d0 vdd vss comparator
+xcomparator1 vinp vinn outp1 outn1 t3 t13 vcmc sel_in sel_out tap sample strobe d1 vdd vss comparator
+xcomparator2 vinp vinn outp2 outn2 t5 t11 vcmc sel_in sel_out tap sample strobe d2 vdd vss comparator
+xcomparator3 vinp vinn outp3 outn3 t7 t9 vcmc sel_in sel_out tap sample strobe d3 vdd vss comparator
+xcomparator4 vinp vinn outp4 outn4 t9 t7 vcmc sel_in sel_out tap sample strobe d4 vdd vss comparator
+xcomparator5 vinp vinn outp5 outn5 t11 t5 vcmc sel_in sel_out tap sample strobe d5 vdd vss comparator
+xcomparator6 vinp vinn outp6 outn6 t13 t3 vcmc sel_in sel_out tap sample strobe d6 vdd vss comparator
+xcomparator7 vinp vinn outp7 outn7 t15 t1 vcmc sel_in sel_out tap sample strobe d7 vdd vss comparator
+cwire_vinp vinp vss 40f
+cwire_vinn vinn vss 40f
+cwire_outp0 outp0 vss 5f
+cwire_outn0 outn0 vss 5f
+cwire_outp1 outp1 vss 5f
+cwire_outn1 outn1 vss 5f
+cwire_outp2 outp2 vss 5f
+cwire_outn2 outn2 vss 5f
+cwire_outp3 outp3 vss 5f
+cwire_outn3 outn3 vss 5f
+cwire_outp4 outp4 vss 5f
+cwire_outn4 outn4 vss 5f
+cwire_outp5 outp5 vss 5f
+cwire_outn5 outn5 vss 5f
+cwire_outp6 outp6 vss 5f
+cwire_outn6 outn6 vss 5f
+cwire_outp7 outp7 vss 5f
+cwire_outn7 outn7 vss 5f
+cwire_vcmc vcmc vss 40f
+cwire_sel_in sel_in vss 30f
+cwire_sel_out sel_out vss 30f
+cwire_tap tap vss 30f
+cwire_sample sample vss 30f
+cwire_strobe strobe vss 30f
+cwire_t1 t1 vss 10f
+cwire_t3 t3 vss 10f
+cwire_t5 t5 vss 10f
+cwire_t7 t7 vss 10f
+cwire_t9 t9 vss 10f
+cwire_t11 t11 vss 10f
+cwire_t13 t13 vss 10f
+cwire_t15 t15 vss 10f
 
 * decision loads, one register input each
 cload0 d0 0 2f
@@ -74,7 +134,8 @@ cload7 d7 0 2f
 set num_threads=1
 save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 
-* bisection of all eight thresholds, one slot each per transient. four steps over 120/7 mV
+* bisection of all eight thresholds side by side: each transient warms the latches up in
+* its first slot and reads all eight decisions in its second. four steps over 120/7 mV
 * either side leave bins of 15/7 mV, so the outer bins begin 15 mV from the ideal and a
 * threshold 15 mV or more off is stuck at an end, which voids the run
 setplot const
@@ -109,12 +170,12 @@ while iteration < 4
   alterparam vd6 = $&m6
   alterparam vd7 = $&m7
   reset
-  tran 100n 27u
+  tran 100n 6u
 
   * a transient stopped early leaves every later decision unread
   let points = length(time)
   let finished = time[points - 1]
-  if finished < 26.99e-6
+  if finished < 5.99e-6
     echo "transient stopped at $&finished s"
     let aborted = aborted + 1
   end
@@ -130,13 +191,13 @@ while iteration < 4
   let level6 = -1
   let level7 = -1
   meas tran level0 find v(d0) at=5.9u
-  meas tran level1 find v(d1) at=8.9u
-  meas tran level2 find v(d2) at=11.9u
-  meas tran level3 find v(d3) at=14.9u
-  meas tran level4 find v(d4) at=17.9u
-  meas tran level5 find v(d5) at=20.9u
-  meas tran level6 find v(d6) at=23.9u
-  meas tran level7 find v(d7) at=26.9u
+  meas tran level1 find v(d1) at=5.9u
+  meas tran level2 find v(d2) at=5.9u
+  meas tran level3 find v(d3) at=5.9u
+  meas tran level4 find v(d4) at=5.9u
+  meas tran level5 find v(d5) at=5.9u
+  meas tran level6 find v(d6) at=5.9u
+  meas tran level7 find v(d7) at=5.9u
   let level[0] = level0
   let level[1] = level1
   let level[2] = level2
