@@ -77,7 +77,7 @@ set num_threads=1
 save xadc.outp xadc.outn xadc.xcore.cmc xadc.vbp xadc.vbpc xadc.vbnc xadc.vbn xadc.vcmi xadc.vcmc vdd
 + vdd#branch @n.xadc.xbias.xmn1.nsg13_lv_nmos[ids] @n.xadc.xbias.xmn2.nsg13_lv_nmos[ids]
 + @n.xadc.xbias.xmp3.nsg13_lv_pmos[ids] @n.xadc.xbias.xmp4.nsg13_lv_pmos[ids] @n.xadc.xbias.xmp6.nsg13_lv_pmos[ids]
-tran 5n 40u 0 20n
+tran 5n 40u 0 100n
 
 linearize
 
