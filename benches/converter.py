@@ -3,6 +3,7 @@
 
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -11,6 +12,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import converter_deck
 import linearity
+import model_extract
+import model_sim
 import trim
 
 # Four inputs on each side of the +0.1 V first-step transition. Each chunk's first conversion
@@ -41,8 +44,21 @@ def main():
     dc_inputs = read_inputs(ROOT / "tests/cases/converter/dc_inputs.txt")
     started = time.process_time()
 
+    # the model's parameters from this run's own block simulations, beside the tester conversions
+    extracted = {}
+
+    def extract():
+        try:
+            extracted["parameters"] = model_extract.extract(folder / "extract", header, netlist)
+        except Exception as error:
+            extracted["error"] = error
+
+    extraction = threading.Thread(target=extract)
+    extraction.start()
+
     # tester inputs, raw codes, trim word
     records, residues = converter_deck.run_chunks(folder / "tester", TESTER_INPUTS, 0, vvp, header, netlist)
+    tester_records = records
     tester_cpu = cpu_seconds(started)
     table = folder / "tester_raw.txt"
     table.write_text("".join(f"{value:.4f} 0x{raw:06x}\n"
@@ -62,6 +78,21 @@ def main():
     inl, offset, gain_error = linearity.fit(dc_inputs, codes)
     inl_fine = linearity.fit(dc_inputs, values)[0]
 
+    # the model, noise off, on the same inputs and words
+    extraction.join()
+    if "error" in extracted:
+        raise extracted["error"]
+    parameters = folder / "extract" / "params.txt"
+    model_tester = model_sim.convert(parameters, TESTER_INPUTS, 0, folder / "model_tester", noise=False)
+    model_dc = model_sim.convert(parameters, dc_inputs, word, folder / "model_dc", noise=False)
+    tester_codes = [code for _, _, code in tester_records]
+    differences = [model - transistor for (_, model), transistor
+                   in zip(model_tester + model_dc, tester_codes + codes)]
+    with open(folder / "model_codes.txt", "w") as listing:
+        for value, word_used, (model_raw, model), transistor in zip(
+                TESTER_INPUTS + dc_inputs, [0] * 8 + [word] * 8, model_tester + model_dc, tester_codes + codes):
+            listing.write(f"{value:+.5f} V  trim {word_used:+d}  model 0x{model_raw:06x} {model}  transistors {transistor}\n")
+
     with open(folder / "codes.txt", "w") as listing:
         for value, (_, raw, code) in zip(dc_inputs, records):
             listing.write(f"{value:+.5f} V  raw 0x{raw:06x}  code {code}\n")
@@ -72,6 +103,7 @@ def main():
     print(f"inl_fine_lsb = {inl_fine:.4f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain_error_pct = {gain_error:.4f}")
+    print(f"model_diff_lsb = {max(abs(value) for value in differences)}")
     print(f"residue_max_v = {max(abs(value) for value in residues):.4f}")
     total_cpu = cpu_seconds(started)
     print(f"cpu_s = {total_cpu:.0f}")
