@@ -6,8 +6,9 @@ XSCHEM      := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv
+MODEL_SV    := model/asscyc10_analog_model.sv model/asscyc10_model.sv model/asscyc10_model_harness.sv
 
-.PHONY: all netlists layout layout-png lvs-netlist logic unit rtl-tests gates-check test convert clean
+.PHONY: all netlists layout layout-png lvs-netlist logic model unit rtl-tests gates-check test convert clean
 
 all: netlists logic layout convert
 
@@ -50,7 +51,7 @@ build/lvs/ra_core.spice: spice/ra_core.spice build/xschem/ota.spice build/xschem
 	grep -hiv '^cwire' $^ > $@
 
 # control logic: synthesis, gate-level and register-transfer co-simulation builds
-logic: build/synth/asscyc10_ctrl.v build/cosim/asscyc10_gates.vvp build/cosim/asscyc10_rtl.vvp
+logic: build/synth/asscyc10_ctrl.v build/cosim/asscyc10_gates.vvp build/cosim/asscyc10_rtl.vvp model
 
 build/synth/asscyc10_ctrl.v build/synth/asscyc10_ctrl_gates.v &: flow/synth.tcl $(CTRL_RTL)
 	@mkdir -p build/synth
@@ -63,6 +64,23 @@ build/cosim/asscyc10_gates.vvp: build/synth/asscyc10_ctrl.v rtl/asscyc10_cosim.s
 build/cosim/asscyc10_rtl.vvp: $(CTRL_RTL) rtl/asscyc10_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -DRECORD -s asscyc10_cosim -o $@ $^
+
+# real-number model of the macro around the control logic
+# The python runs the logic as elaborated by yosys, which Icarus simulates four times faster than
+# the source, because the phase functions of the source cost a call each on every cycle. The
+# source build stays for comparison.
+model: build/model/asscyc10_model.vvp build/model/asscyc10_model_rtl.vvp
+
+build/model/asscyc10_ctrl.v: $(CTRL_RTL)
+	@mkdir -p build/model
+	yosys -q -l build/model/elaborate.log -p 'read_slang $(CTRL_RTL) --top asscyc10_ctrl; hierarchy -check -top asscyc10_ctrl; proc; opt; techmap -map +/techmap.v t:$$bwmux; opt_clean; check -assert; write_verilog -noattr $@'
+
+build/model/asscyc10_model.vvp: build/model/asscyc10_ctrl.v rtl/asscyc10_combiner.sv $(MODEL_SV)
+	iverilog -g2012 -s asscyc10_model_harness -o $@ $^
+
+build/model/asscyc10_model_rtl.vvp: $(CTRL_RTL) $(MODEL_SV)
+	@mkdir -p build/model
+	iverilog -g2012 -s asscyc10_model_harness -o $@ $^
 
 build/sim/ctrl_gates_tb.vvp: build/synth/asscyc10_ctrl_gates.v $(CTRL_RTL) tests/rtl/ctrl_gates_tb.sv
 	@mkdir -p build/sim

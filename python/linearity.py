@@ -34,3 +34,60 @@ def fit(inputs, codes):
     if not all(math.isfinite(value) for value in (inl, offset, gain_error)):
         raise ValueError("the fit did not converge")
     return inl, offset, gain_error
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("no values, or a value that is not a number")
+    return float(values[numpy.argmax(numpy.abs(values))])
+
+
+def code_density(codes):
+    """Return (dnl, inl) in LSB from the codes of a ramp with an even spread of inputs that runs
+    past both ends of the range.
+
+    dnl holds codes 1 ... 1022 and inl their 1,023 edges. The end codes collect the overrange and
+    are left out. Widths are scaled to their mean, and INL is each edge's distance from the
+    best-fit line of the edges, so offset and gain drop out."""
+    codes = numpy.asarray(codes)
+    if codes.ndim != 1 or len(codes) == 0:
+        raise ValueError("no codes")
+    if codes.dtype.kind not in "iu":
+        if codes.dtype.kind != "f" or not numpy.all(numpy.isfinite(codes)) or numpy.any(codes != numpy.round(codes)):
+            raise ValueError("a code is not a whole number")
+        codes = codes.astype(int)
+    if codes.min() < 0 or codes.max() > CODES - 1:
+        raise ValueError(f"a code is outside 0 ... {CODES - 1}")
+
+    hits = numpy.bincount(codes, minlength=CODES)
+    if hits[0] == 0 or hits[-1] == 0:
+        raise ValueError("the ramp does not reach both end codes")
+    widths = hits[1:-1] / numpy.mean(hits[1:-1])
+    edges = numpy.concatenate([[0.0], numpy.cumsum(widths)])
+    index = numpy.arange(len(edges))
+    slope, intercept = numpy.polyfit(index, edges, 1)
+    return widths - 1.0, edges - (slope * index + intercept)
+
+
+def sfdr(codes, cycles):
+    """Spurious-free dynamic range in dB of a sine sampled coherently over cycles periods: the
+    carrier's bin over the largest other bin but DC. Coherent sampling leaves no leakage, so no
+    window is applied."""
+    values = numpy.asarray(codes, dtype=float)
+    if values.ndim != 1 or len(values) < 16:
+        raise ValueError("fewer than 16 samples")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError("a sample is not a number")
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, numpy.integer)) or not 0 < cycles < len(values) / 2:
+        raise ValueError(f"{cycles!r} periods: a whole number between 0 and half the {len(values)} samples expected")
+    if math.gcd(int(cycles), len(values)) != 1:
+        raise ValueError(f"{cycles} periods over {len(values)} samples repeat the same phases")
+
+    power = numpy.abs(numpy.fft.rfft(values - numpy.mean(values))) ** 2
+    carrier = power[cycles]
+    spurs = numpy.delete(power, [0, cycles])
+    if carrier <= 0 or numpy.max(spurs) <= 0:
+        raise ValueError("no carrier, or no spur to compare it with")
+    return float(10 * numpy.log10(carrier / numpy.max(spurs)))
