@@ -18,6 +18,21 @@ import trim
 SEED = 20261
 
 
+def printed(name, value):
+    """A parameter as a figure line, in the unit that its size reads best in."""
+    if name.startswith("gain"):
+        return f"{name} = {value:.6f}"
+    if name == "tau_s":
+        return f"tau_ns = {value * 1e9:.2f}"
+    if name == "slew_v_per_s":
+        return f"slew_v_per_us = {value * 1e-6:.4f}"
+    if name.startswith("noise"):
+        return f"{name[:-2]}_uv = {value * 1e6:.2f}"
+    if name.endswith("_v") or name.startswith(("offset", "level", "threshold")):
+        return f"{name.removesuffix('_v')}_mv = {value * 1e3:.4f}"
+    raise ValueError(f"parameter {name} has no unit to print it in")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -36,7 +51,7 @@ def main():
         print(f"{name} = {figures[name]:.4f}")
     print(f"trim_word = {figures['trim_word']}")
     for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
+        print(printed(name, value))
     print(f"cpu_extract_s = {extract_cpu + model_started - started:.0f}")
     print(f"cpu_model_s = {model_cpu + time.process_time() - model_started:.0f}")
 

@@ -188,10 +188,12 @@ def figures(params_path, folder, seed=1, noise=True):
     results = {
         "trim_word": word,
         "trim_step_lsb": step,
-        "inl_lsb": linearity.worst(inl),
-        "dnl_lsb": linearity.worst(dnl),
-        "inl_untrimmed_lsb": linearity.worst(inl_untrimmed),
-        "dnl_untrimmed_lsb": linearity.worst(dnl_untrimmed),
+        "inl_lsb": abs(linearity.worst(inl)),
+        "dnl_lsb": abs(linearity.worst(dnl)),
+        "inl_untrimmed_lsb": abs(linearity.worst(inl_untrimmed)),
+        "dnl_untrimmed_lsb": abs(linearity.worst(dnl_untrimmed)),
+        "inl_signed_lsb": linearity.worst(inl),
+        "dnl_signed_lsb": linearity.worst(dnl),
         "sfdr_db": linearity.sfdr(sine_codes, SINE_CYCLES),
         "icarus_cpu_s": tester_cpu + run_cpu,
     }
@@ -199,7 +201,6 @@ def figures(params_path, folder, seed=1, noise=True):
     report = "".join(f"{name} = {value}\n" if isinstance(value, int) else f"{name} = {value:.4f}\n"
                      for name, value in results.items())
     (folder / "figures.txt").write_text(report)
-    print(report, end="")
     return results
 
 
@@ -209,6 +210,7 @@ def main(argv):
         return 2
     try:
         figures(argv[1], argv[2], int(argv[3]) if len(argv) == 4 else 1)
+        print((Path(argv[2]) / "figures.txt").read_text(), end="")
     except (ModelError, trim.TrimError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
