@@ -8,7 +8,7 @@ CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp
 CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv
 MODEL_SV    := model/asscyc10_analog_model.sv model/asscyc10_model.sv model/asscyc10_model_harness.sv
 
-.PHONY: all netlists layout layout-png lvs-netlist logic model unit rtl-tests gates-check test convert clean
+.PHONY: all netlists layout layout-png lvs-netlist logic logic-bench model unit rtl-tests gates-check test convert clean
 
 all: netlists logic layout convert
 
@@ -51,7 +51,7 @@ build/lvs/ra_core.spice: spice/ra_core.spice build/xschem/ota.spice build/xschem
 	grep -hiv '^cwire' $^ > $@
 
 # control logic: synthesis, gate-level and register-transfer co-simulation builds
-logic: build/synth/asscyc10_ctrl.v build/cosim/asscyc10_gates.vvp build/cosim/asscyc10_rtl.vvp model
+logic: build/synth/asscyc10_ctrl.v build/cosim/asscyc10_gates.vvp build/cosim/asscyc10_rtl.vvp model logic-bench
 
 build/synth/asscyc10_ctrl.v build/synth/asscyc10_ctrl_gates.v &: flow/synth.tcl $(CTRL_RTL)
 	@mkdir -p build/synth
@@ -81,6 +81,17 @@ build/model/asscyc10_model.vvp: build/model/asscyc10_ctrl.v rtl/asscyc10_combine
 build/model/asscyc10_model_rtl.vvp: $(CTRL_RTL) $(MODEL_SV)
 	@mkdir -p build/model
 	iverilog -g2012 -s asscyc10_model_harness -o $@ $^
+
+# self-checking bench of the source around the model, and the reset test of source and gates
+logic-bench: build/sim/logic_tb.vvp build/sim/logic_reset_tb.vvp
+
+build/sim/logic_tb.vvp: $(CTRL_RTL) model/asscyc10_analog_model.sv tests/rtl/logic_tb.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s logic_tb -o $@ $^
+
+build/sim/logic_reset_tb.vvp: build/synth/asscyc10_ctrl_gates.v $(CTRL_RTL) tests/rtl/logic_reset_tb.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s logic_reset_tb -o $@ $(CELL_MODELS) $^ 2>$@.log || { cat $@.log; exit 1; }
 
 build/sim/ctrl_gates_tb.vvp: build/synth/asscyc10_ctrl_gates.v $(CTRL_RTL) tests/rtl/ctrl_gates_tb.sv
 	@mkdir -p build/sim
