@@ -59,7 +59,7 @@ Ports
      - offset binary, 512 at zero input
    * - raw[23:0]
      - output
-     - step codes d1 ... d6 as k + 4, four bits each, d1 in raw[3:0], for the trim procedure
+     - step codes d1 ... d6 as k + 4, four bits each, d1 in raw[3:0], for the trim procedure; complete while done is high, and filled step by step during the next conversion
    * - done
      - output
      - high for one clock cycle when code and raw are new
@@ -126,7 +126,7 @@ rounded half up and clipped to 0 ... 1023. One LSB is 1.5625 mV. A trim step cha
 Timing
 ------
 
-A conversion takes 100 cycles of the 2 MHz clock, 50 us. The input is sampled on bank A during cycles 0 to 11 and held from the rising clock edge that ends cycle 11. done is high during the last cycle, and code and raw hold their values until the next conversion ends.
+A conversion takes 100 cycles of the 2 MHz clock, 50 us. The input is sampled on bank A during cycles 0 to 11 and held from the rising clock edge that ends cycle 11. done is high during the last cycle. code holds its value until the next conversion ends, and raw must be read while done is high.
 
 .. list-table::
    :header-rows: 1

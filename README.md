@@ -89,7 +89,7 @@ These shortfalls against the plan's budgets are not rows of the specification. E
 | start | input | starts a conversion; held high, the macro converts at 20 kS/s |
 | trim[5:0] | input | radix trim, two's complement |
 | code[9:0] | output | offset binary, 512 at zero input |
-| raw[23:0] | output | step codes d1 ... d6 as k + 4, four bits each, d1 in raw[3:0] |
+| raw[23:0] | output | step codes d1 ... d6 as k + 4, four bits each, d1 in raw[3:0]; complete while done is high, and filled step by step during the next conversion |
 | done | output | high for one cycle when code and raw are new |
 
 The output code is
@@ -115,7 +115,7 @@ A conversion takes 100 cycles of the 2 MHz clock. Every switch enable is a regis
 | 85 to 93 | step 5 | decide, then a short amplify whose error is divided by 1024 at the input |
 | 94 to 99 | final | sixth decision, code and step codes registered, done at cycle 99; bank B is cleared and holds the OTA |
 
-The CMFB capacitors are refreshed in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. During a conversion they follow the table below, a refresh every four cycles. In idle the two phases alternate every cycle, so that the common mode settles twice as fast after power-up and after a reset. The refresh capacitors equal the sense capacitors, so each refresh removes half of the common-mode error. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins up to three cycles after start rises, and a conversion of 100 cycles keeps that phase. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before any top plates open.
+The CMFB capacitors are refreshed in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. During a conversion they follow the table below, a refresh every four cycles. In idle the two phases alternate every cycle, so that the common mode settles twice as fast after power-up and after a reset. The refresh capacitors equal the sense capacitors, so each refresh removes half of the common-mode error. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins up to three cycles after start rises, and a conversion of 100 cycles keeps that phase. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before a bank's top plates open on the input or on a residue. The top plates of bank B also open after its clear in cycles 1 to 3 and in cycle 97, where they hold no sample, and the refresh goes on there.
 
 | Cycle (conversion cycle mod 4) | cmfb_p1 | cmfb_p2 | Action |
 |---|---|---|---|
