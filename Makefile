@@ -5,9 +5,9 @@ XSCHEM      := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 
 
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
-CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv
+CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv rtl/asscyc10_clock_gate.sv
 
-.PHONY: all netlists layout layout-png lvs-netlist logic unit rtl-tests gates-check test convert clean
+.PHONY: all netlists layout layout-png lvs-netlist logic unit rtl-tests gates-check gating-check test convert clean
 
 all: netlists logic layout convert
 
@@ -52,7 +52,7 @@ build/lvs/ra_core.spice: spice/ra_core.spice build/xschem/ota.spice build/xschem
 # control logic: synthesis, gate-level and register-transfer co-simulation builds
 logic: build/synth/asscyc10_ctrl.v build/cosim/asscyc10_gates.vvp build/cosim/asscyc10_rtl.vvp
 
-build/synth/asscyc10_ctrl.v build/synth/asscyc10_ctrl_gates.v &: flow/synth.tcl $(CTRL_RTL)
+build/synth/asscyc10_ctrl.v build/synth/asscyc10_ctrl_gates.v &: flow/synth.tcl flow/clock_gate_map.v $(CTRL_RTL)
 	@mkdir -p build/synth
 	yosys -q -l build/synth/synth.log -c flow/synth.tcl
 
@@ -68,19 +68,28 @@ build/sim/ctrl_gates_tb.vvp: build/synth/asscyc10_ctrl_gates.v $(CTRL_RTL) tests
 	@mkdir -p build/sim
 	iverilog -g2012 -s ctrl_gates_tb -o $@ $(CELL_MODELS) $^ 2>$@.log || { cat $@.log; exit 1; }
 
-build/sim/combiner_tb.vvp: rtl/asscyc10_combiner.sv tests/rtl/combiner_tb.sv
+build/sim/combiner_tb.vvp: rtl/asscyc10_combiner.sv rtl/asscyc10_clock_gate.sv tests/rtl/combiner_tb.sv
 	@mkdir -p build/sim
 	iverilog -g2012 -s combiner_tb -o $@ $^
 
-build/sim/combiner_untrimmed_tb.vvp: rtl/asscyc10_combiner.sv tests/rtl/combiner_tb.sv
+build/sim/combiner_untrimmed_tb.vvp: rtl/asscyc10_combiner.sv rtl/asscyc10_clock_gate.sv tests/rtl/combiner_tb.sv
 	@mkdir -p build/sim
 	iverilog -g2012 -s combiner_tb -P combiner_tb.TRIM=0 -o $@ $^
+
+build/sim/ctrl_gating_tb.vvp: $(CTRL_RTL) tests/cases/ungated/asscyc10_ctrl_ungated.sv \
+		tests/cases/ungated/asscyc10_combiner_ungated.sv tests/rtl/ctrl_gating_tb.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -s ctrl_gating_tb -o $@ $^
 
 gates-check: build/sim/ctrl_gates_tb.vvp
 	vvp -n $<
 
+# the clock-gated logic against its ungated form, over conversions, a reset and idle starts
+gating-check: build/sim/ctrl_gating_tb.vvp
+	vvp -n $<
+
 # the untrimmed case must miss the code-width bar, so it is expected to fail
-rtl-tests: build/sim/combiner_tb.vvp build/sim/combiner_untrimmed_tb.vvp gates-check
+rtl-tests: build/sim/combiner_tb.vvp build/sim/combiner_untrimmed_tb.vvp gates-check gating-check
 	vvp -n build/sim/combiner_tb.vvp | tee build/sim/combiner.log
 	grep -q '^code widths *within' build/sim/combiner.log
 	vvp -n build/sim/combiner_untrimmed_tb.vvp | tee build/sim/combiner_untrimmed.log

@@ -11,7 +11,13 @@ foreach cell $dont_use {
 }
 
 read_liberty -lib $liberty
-read_slang rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv --top asscyc10_ctrl
+read_slang rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv rtl/asscyc10_clock_gate.sv --top asscyc10_ctrl \
+  --blackboxed-module asscyc10_clock_gate
+hierarchy -check -top asscyc10_ctrl
+
+# clock gates onto the kit's integrated cell; the exclusions below keep the mapper from
+# choosing it, and do not touch an instance placed here
+techmap -map [file join [file dirname [info script]] clock_gate_map.v]
 hierarchy -check -top asscyc10_ctrl
 
 synth -top asscyc10_ctrl -flatten
@@ -44,8 +50,10 @@ set text [read $netlist]
 close $netlist
 set cells [regexp -all -line {^\s*sg13g2_\w+\s} $text]
 set flip_flops [regexp -all -line {^\s*sg13g2_s?df\w+\s} $text]
+set clock_gates [regexp -all -line {^\s*sg13g2_lgcp_1\s} $text]
 if {$cells == 0 || $flip_flops == 0} {
   error "no cells found in $output"
 }
 puts "cells = $cells"
 puts "flip_flops = $flip_flops"
+puts "clock_gates = $clock_gates"

@@ -36,35 +36,48 @@ module asscyc10_combiner (
   // round half up, then clip to the code range
   assign rounded = (sum + 25'sd4096) >>> 13;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // clock gates: the step registers move only on clear and capture, the code only on finish
+  logic finishing, step_clock, finish_clock;
+
+  assign finishing = finish && !clear && !capture;
+
+  asscyc10_clock_gate step_gate (.clk, .enable(clear || capture), .gated(step_clock));
+  asscyc10_clock_gate finish_gate (.clk, .enable(finishing), .gated(finish_clock));
+
+  always_ff @(posedge step_clock or negedge rst_n) begin
     if (!rst_n) begin
       power <= 21'd1 << FRACTION;
       sum   <= '0;
       index <= '0;
       raw   <= '0;
-      code  <= 10'd512;
-      done  <= 1'b0;
+    end else if (clear) begin
+      power <= 21'd1 << FRACTION;
+      sum   <= '0;
+      index <= '0;
     end else begin
-      done <= 1'b0;
-      if (clear) begin
-        power <= 21'd1 << FRACTION;
-        sum   <= '0;
-        index <= '0;
-      end else if (capture) begin
-        sum   <= sum + step_code * $signed({1'b0, power});
-        power <= {1'b0, power_next[31:12]};
-        index <= index + 3'd1;
-        raw[index * 4 +: 4] <= count;
-      end else if (finish) begin
-        if (rounded < -25'sd512)
-          code <= 10'd0;
-        else if (rounded > 25'sd511)
-          code <= 10'd1023;
-        else
-          code <= 10'(rounded + 25'sd512);
-        done <= 1'b1;
-      end
+      sum   <= sum + step_code * $signed({1'b0, power});
+      power <= {1'b0, power_next[31:12]};
+      index <= index + 3'd1;
+      raw[index * 4 +: 4] <= count;
     end
+  end
+
+  always_ff @(posedge finish_clock or negedge rst_n) begin
+    if (!rst_n)
+      code <= 10'd512;
+    else if (rounded < -25'sd512)
+      code <= 10'd0;
+    else if (rounded > 25'sd511)
+      code <= 10'd1023;
+    else
+      code <= 10'(rounded + 25'sd512);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      done <= 1'b0;
+    else
+      done <= finishing;
   end
 
 endmodule

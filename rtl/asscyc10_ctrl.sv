@@ -127,84 +127,131 @@ module asscyc10_ctrl (
     capture_b = n_capture && (next == 7'd41 || next == 7'd73);
   end
 
+  // next state of the registered enables; each group below is clocked only on the edges
+  // where its next state differs, and the cmfb phases, which move on most cycles, run free
+  logic [1:0]  cmfb_next;
+  logic [4:0]  comparator, comparator_next;
+  logic [3:0]  bank_a, bank_a_next;
+  logic [2:0]  bank_b, bank_b_next;
+  logic        refresh_odd;
+  logic [15:0] dac_a, dac_a_next;
+  logic [15:0] dac_b, dac_b_next;
+
+  assign comparator = {cmp_in, cmp_out, cmp_sample, cmp_tap, cmp_strobe};
+  assign bank_a     = {a_top, a_in, a_out, a_sum};
+  assign bank_b     = {b_top, b_out, b_sum};
+  assign dac_a      = {a_dacn, a_dacp};
+  assign dac_b      = {b_dacn, b_dacp};
+  assign refresh_odd = refresh[0];
+
+  always_comb begin
+    comparator_next = comparator;
+    bank_a_next     = bank_a;
+    bank_b_next     = bank_b;
+    dac_a_next      = dac_a;
+    dac_b_next      = dac_b;
+
+    // a conversion refreshes every four cycles; idle alternates the phases every cycle,
+    // so the common mode settles twice as fast after power-up and a reset
+    if (active) begin
+      cmfb_next       = {refresh == 2'd3, refresh == 2'd1 && !n_quiet};
+      comparator_next = {n_in, n_out, n_sample, n_tap, n_strobe};
+      bank_a_next     = {n_a_top, n_a_in, n_a_out, n_a_hold};
+      bank_b_next     = {n_b_top, n_b_out, n_b_hold};
+
+      if (capture_a)
+        dac_a_next = {~cmp, cmp};
+      else if (!n_a_amp)
+        dac_a_next = '0;
+
+      if (capture_b)
+        dac_b_next = {~cmp, cmp};
+      else if (spans(next, 0, 14) || spans(next, 96, 99))
+        dac_b_next = {IDLE_N, IDLE_P};
+      else if (!n_b_amp)
+        dac_b_next = '0;
+    end else begin
+      cmfb_next = {refresh_odd, !refresh_odd};
+    end
+  end
+
+  // clock gates
+  logic comparator_clock, bank_a_clock, bank_b_clock, dac_a_clock, dac_b_clock;
+
+  asscyc10_clock_gate comparator_gate (.clk, .enable(comparator_next != comparator), .gated(comparator_clock));
+  asscyc10_clock_gate bank_a_gate (.clk, .enable(bank_a_next != bank_a), .gated(bank_a_clock));
+  asscyc10_clock_gate bank_b_gate (.clk, .enable(bank_b_next != bank_b), .gated(bank_b_clock));
+  asscyc10_clock_gate dac_a_gate (.clk, .enable(dac_a_next != dac_a), .gated(dac_a_clock));
+  asscyc10_clock_gate dac_b_gate (.clk, .enable(dac_b_next != dac_b), .gated(dac_b_clock));
+
   // registered switch enables
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      a_top      <= 1'b1;
-      a_sum      <= 1'b0;
-      a_in       <= 1'b0;
-      a_out      <= 1'b0;
-      a_fb       <= 1'b0;
-      a_rst      <= 1'b1;
-      a_dacp     <= 8'h00;
-      a_dacn     <= 8'h00;
-      b_top      <= 1'b0;
-      b_sum      <= 1'b1;
-      b_out      <= 1'b0;
-      b_fb       <= 1'b1;
-      b_rst      <= 1'b0;
-      b_dacp     <= IDLE_P;
-      b_dacn     <= IDLE_N;
+      // both refresh phases on tie the sense capacitors to vcm and the sinks' bias, so a
+      // long reset leaves no leakage drift behind
+      cmfb_p1 <= 1'b1;
+      cmfb_p2 <= 1'b1;
+    end else begin
+      {cmfb_p1, cmfb_p2} <= cmfb_next;
+    end
+  end
+
+  always_ff @(posedge comparator_clock or negedge rst_n) begin
+    if (!rst_n) begin
       cmp_in     <= 1'b1;
       cmp_out    <= 1'b0;
       cmp_sample <= 1'b1;
       cmp_tap    <= 1'b0;
       cmp_strobe <= 1'b0;
-
-      // both refresh phases on tie the sense capacitors to vcm and the sinks' bias, so a
-      // long reset leaves no leakage drift behind
-      cmfb_p1    <= 1'b1;
-      cmfb_p2    <= 1'b1;
     end else begin
-      // a conversion refreshes every four cycles; idle alternates the phases every cycle,
-      // so the common mode settles twice as fast after power-up and a reset
-      if (active) begin
-        cmfb_p1 <= refresh == 2'd3;
-        cmfb_p2 <= refresh == 2'd1 && !n_quiet;
-      end else begin
-        cmfb_p1 <= refresh[0];
-        cmfb_p2 <= !refresh[0];
-      end
-
-      if (active) begin
-        a_top      <= n_a_top;
-        a_rst      <= n_a_top;
-        a_in       <= n_a_in;
-        a_out      <= n_a_out;
-        a_sum      <= n_a_hold;
-        a_fb       <= n_a_hold;
-        b_top      <= n_b_top;
-        b_rst      <= n_b_top;
-        b_out      <= n_b_out;
-        b_sum      <= n_b_hold;
-        b_fb       <= n_b_hold;
-        cmp_in     <= n_in;
-        cmp_out    <= n_out;
-        cmp_sample <= n_sample;
-        cmp_tap    <= n_tap;
-        cmp_strobe <= n_strobe;
-
-        if (capture_a) begin
-          a_dacp <= cmp;
-          a_dacn <= ~cmp;
-        end else if (!n_a_amp) begin
-          a_dacp <= 8'h00;
-          a_dacn <= 8'h00;
-        end
-
-        if (capture_b) begin
-          b_dacp <= cmp;
-          b_dacn <= ~cmp;
-        end else if (spans(next, 0, 14) || spans(next, 96, 99)) begin
-          b_dacp <= IDLE_P;
-          b_dacn <= IDLE_N;
-        end else if (!n_b_amp) begin
-          b_dacp <= 8'h00;
-          b_dacn <= 8'h00;
-        end
-      end
+      {cmp_in, cmp_out, cmp_sample, cmp_tap, cmp_strobe} <= comparator_next;
     end
   end
+
+  always_ff @(posedge bank_a_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      a_top <= 1'b1;
+      a_in  <= 1'b0;
+      a_out <= 1'b0;
+      a_sum <= 1'b0;
+    end else begin
+      {a_top, a_in, a_out, a_sum} <= bank_a_next;
+    end
+  end
+
+  always_ff @(posedge bank_b_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      b_top <= 1'b0;
+      b_out <= 1'b0;
+      b_sum <= 1'b1;
+    end else begin
+      {b_top, b_out, b_sum} <= bank_b_next;
+    end
+  end
+
+  always_ff @(posedge dac_a_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      a_dacp <= 8'h00;
+      a_dacn <= 8'h00;
+    end else begin
+      {a_dacn, a_dacp} <= dac_a_next;
+    end
+  end
+
+  always_ff @(posedge dac_b_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      b_dacp <= IDLE_P;
+      b_dacn <= IDLE_N;
+    end else begin
+      {b_dacn, b_dacp} <= dac_b_next;
+    end
+  end
+
+  // each bank's reset and feedback switches move with its top-plate and summing switches
+  assign a_rst = a_top;
+  assign a_fb  = a_sum;
+  assign b_rst = b_top;
+  assign b_fb  = b_sum;
 
   // bank B samples only the OTA output
   assign b_in = 1'b0;

@@ -13,6 +13,7 @@ import trim  # noqa: E402
 
 BENCH = ROOT / "tests" / "rtl" / "combiner_words_tb.sv"
 COMBINER = ROOT / "rtl" / "asscyc10_combiner.sv"
+CLOCK_GATE = ROOT / "rtl" / "asscyc10_clock_gate.sv"
 ROUND_HALF_DOWN = ROOT / "tests" / "cases" / "combiner" / "round_half_down.patch"
 
 
@@ -31,7 +32,7 @@ def random_words(count, seed):
 def simulate(folder, combiner, rows, text=None):
     program = folder / "combiner_words.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "combiner_words_tb", "-o", str(program), str(combiner),
-                            str(BENCH)], capture_output=True, text=True, timeout=120)
+                            str(CLOCK_GATE), str(BENCH)], capture_output=True, text=True, timeout=120)
     if build.returncode != 0:
         raise AssertionError(build.stderr)
     words = folder / "words.txt"

@@ -75,11 +75,15 @@ class StartTest(unittest.TestCase):
 
 
 def reset_high(text):
-    """Switch enables that the logic's asynchronous reset sets high, one name a bit."""
-    block = re.search(r"// registered switch enables.*?if \(!rst_n\) begin(.*?)end else begin", text, re.S).group(1)
+    """Switch enables that the logic's asynchronous reset sets high, one name a bit; an enable
+    assigned from a registered one follows it."""
+    registers = text[text.index("// registered switch enables"):]
+    blocks = re.findall(r"if \(!rst_n\) begin(.*?)end else begin", registers, re.S)
+    if not blocks:
+        raise ValueError("no reset block after the registered switch enables")
     constants = {name: int(value, 16) for name, value in re.findall(r"localparam logic \[7:0\] (\w+) = 8'h(\w+);", text)}
     high = set()
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*<=\s*([^;]+);", block):
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*<=\s*([^;]+);", "".join(blocks)):
         if value in constants:
             high |= {f"{name}{bit}" for bit in range(8) if constants[value] >> bit & 1}
         elif re.fullmatch(r"1'b[01]|8'h00", value):
@@ -87,6 +91,9 @@ def reset_high(text):
                 high.add(name)
         else:
             raise ValueError(f"unparsed reset value {value!r} of {name}")
+    for name, source in re.findall(r"(?m)^\s*assign\s+(\w+)\s*=\s*(\w+);", registers):
+        if source in high:
+            high.add(name)
     return high
 
 

@@ -69,7 +69,7 @@ def gate_level_vcd(folder):
     vcd = folder / "ctrl_gates.vcd"
     models = [CELLS / "verilog" / "sg13g2_stdcell.v", CELLS / "verilog" / "sg13g2_udp.v"]
     sources = [GATES, ROOT / "rtl" / "asscyc10_ctrl.sv", ROOT / "rtl" / "asscyc10_combiner.sv",
-               ROOT / "tests" / "rtl" / "ctrl_gates_tb.sv"]
+               ROOT / "rtl" / "asscyc10_clock_gate.sv", ROOT / "tests" / "rtl" / "ctrl_gates_tb.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-s", "ctrl_gates_tb", "-o", str(program)] +
                            [str(path) for path in models + sources], capture_output=True, text=True, timeout=300)
     if build.returncode != 0:
@@ -113,15 +113,21 @@ class TwoConversions(unittest.TestCase):
     def tearDownClass(cls):
         shutil.rmtree(cls.folder)
 
-    def test_current_above_clock_floor(self):
-        # the clock pins alone set the floor, and the data path, which moves on few cycles, adds far less again
-        flops = len(re.findall(r"^\s*sg13g2_dfrbpq_1\s", NETLIST.read_text(), re.MULTILINE))
-        self.assertGreater(flops, 0)
-        floor = flops * FLOP_FLOOR_J * 2e6 / 1.2 * 1e6
+    def test_current_between_clock_floors(self):
+        # the flops on the free clock set the floor; every flop clocked on every cycle would cost more
+        # than the whole gated logic, so a figure above that ceiling means the gated clocks' own
+        # activity was not read from the VCD
+        text = NETLIST.read_text()
+        flops = re.findall(r"^\s*sg13g2_dfrbpq_1\s+\S+\s*\(\s*\.CLK\((\S+?)\s*\)", text, re.MULTILINE)
+        free = flops.count("clk")
+        self.assertGreater(free, 0)
+        self.assertGreater(len(flops) - free, 0)
+        floor = free * FLOP_FLOOR_J * 2e6 / 1.2 * 1e6
+        ceiling = len(flops) * FLOP_FLOOR_J * 2e6 / 1.2 * 1e6
         result = run_power(self.vcd, "ctrl_gates_tb/gates")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertGreater(figure(result), floor)
-        self.assertLess(figure(result), 2 * floor)
+        self.assertLess(figure(result), ceiling)
 
     def test_wrong_scope_refused(self):
         result = run_power(self.vcd, "asscyc10_cosim/ctrl")

@@ -1,0 +1,227 @@
+// control logic as it was before clock gating, the reference of the gating test
+
+module asscyc10_ctrl_ungated (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [5:0]  trim,
+  input  logic [7:0]  cmp,
+
+  output logic        a_top,
+  output logic        a_sum,
+  output logic        a_in,
+  output logic        a_out,
+  output logic        a_fb,
+  output logic        a_rst,
+  output logic [7:0]  a_dacp,
+  output logic [7:0]  a_dacn,
+  output logic        b_top,
+  output logic        b_sum,
+  output logic        b_in,
+  output logic        b_out,
+  output logic        b_fb,
+  output logic        b_rst,
+  output logic [7:0]  b_dacp,
+  output logic [7:0]  b_dacn,
+  output logic        cmp_in,
+  output logic        cmp_out,
+  output logic        cmp_sample,
+  output logic        cmp_tap,
+  output logic        cmp_strobe,
+  output logic        cmfb_p1,
+  output logic        cmfb_p2,
+
+  output logic [9:0]  code,
+  output logic [23:0] raw,
+  output logic        done
+);
+
+  localparam int LAST = 99;
+
+  // first cycle of each decide phase; its strobe comes three cycles later
+  localparam int D1 = 12;
+  localparam int D2 = 37;
+  localparam int D3 = 53;
+  localparam int D4 = 69;
+  localparam int D5 = 85;
+  localparam int D6 = 94;
+
+  // bank B holds the OTA at k = 0 while idle
+  localparam logic [7:0] IDLE_P = 8'hF0;
+  localparam logic [7:0] IDLE_N = 8'h0F;
+
+  logic       busy;
+  logic [6:0] cycle;
+  logic [1:0] refresh;
+  logic       go;
+  logic       next_busy;
+  logic [6:0] next;
+
+  // cycle counter; a start from idle waits for the refresh phase that lines cycle 0 up
+  // with cmfb_p1, and a conversion of 100 cycles keeps them lined up
+  assign go        = busy ? (cycle != 7'(LAST) || start) : (start && refresh == 2'd3);
+  assign next_busy = go;
+  assign next      = (busy && cycle != 7'(LAST)) ? cycle + 7'd1 : 7'd0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy    <= 1'b0;
+      cycle   <= 7'd0;
+      refresh <= 2'd0;
+    end else begin
+      busy    <= next_busy;
+      cycle   <= next_busy ? next : 7'd0;
+      refresh <= refresh + 2'd1;
+    end
+  end
+
+  // phase decode of the coming cycle
+  function automatic logic spans(input logic [6:0] value, input int first, input int last);
+    return value >= 7'(first) && value <= 7'(last);
+  endfunction
+
+  function automatic logic decide(input logic [6:0] value, input int offset);
+    return value == 7'(D1 + offset) || value == 7'(D2 + offset) || value == 7'(D3 + offset) ||
+           value == 7'(D4 + offset) || value == 7'(D5 + offset) || value == 7'(D6 + offset);
+  endfunction
+
+  logic active;
+  logic n_strobe, n_capture, n_tap, n_sample, n_in, n_out;
+  logic n_a_amp, n_b_amp, n_a_hold, n_b_hold, n_a_track, n_b_track;
+  logic n_a_top, n_a_in, n_a_out, n_b_top, n_b_out, n_b_clear, n_b_idle;
+  logic capture_a, capture_b;
+  logic n_quiet;
+
+  assign active = next_busy;
+
+  always_comb begin
+    n_strobe  = decide(next, 3);
+    n_capture = decide(next, 4);
+    n_tap     = decide(next, 2) || decide(next, 3);
+    n_sample  = !(decide(next, 0) || decide(next, 1) || decide(next, 2) || decide(next, 3));
+    n_in      = spans(next, 0, D1) || next == 7'(LAST);
+    n_out     = spans(next, 17, D2) || spans(next, 42, D3) || spans(next, 58, D4) ||
+                spans(next, 74, D5) || spans(next, 90, D6);
+
+    // amplifying bank, released on the next strobe
+    n_a_amp   = spans(next, 16, 39) || spans(next, 57, 71) || spans(next, 89, 96);
+    n_b_amp   = spans(next, 41, 55) || spans(next, 73, 87);
+
+    // bank B is cleared early in every sample phase, then holds the OTA at k = 0
+    n_b_clear = spans(next, 1, 3) || next == 7'd96;
+    n_b_idle  = spans(next, 5, 14) || spans(next, 98, 99);
+
+    // banks sampling the OTA output
+    n_a_track = spans(next, 41, 52) || spans(next, 73, 84);
+    n_b_track = spans(next, 16, 36) || spans(next, 57, 68) || spans(next, 89, 93);
+    n_a_top   = spans(next, 0, D1 - 1) || spans(next, 98, 99) || n_a_track;
+    n_a_in    = spans(next, 0, D1);
+    n_a_out   = spans(next, 42, D3) || spans(next, 74, D5);
+    n_b_top   = n_b_clear || n_b_track;
+    n_b_out   = spans(next, 17, D2) || spans(next, 58, D4) || spans(next, 90, D6);
+    n_a_hold  = n_a_amp;
+    n_b_hold  = n_b_amp || n_b_idle;
+
+    // no cmfb charge sharing in the four cycles before any top plates open
+    n_quiet   = decide(next, -4) || decide(next, -3) || decide(next, -2) || decide(next, -1);
+
+    capture_a = n_capture && (next == 7'd16 || next == 7'd57 || next == 7'd89);
+    capture_b = n_capture && (next == 7'd41 || next == 7'd73);
+  end
+
+  // registered switch enables
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      a_top      <= 1'b1;
+      a_sum      <= 1'b0;
+      a_in       <= 1'b0;
+      a_out      <= 1'b0;
+      a_fb       <= 1'b0;
+      a_rst      <= 1'b1;
+      a_dacp     <= 8'h00;
+      a_dacn     <= 8'h00;
+      b_top      <= 1'b0;
+      b_sum      <= 1'b1;
+      b_out      <= 1'b0;
+      b_fb       <= 1'b1;
+      b_rst      <= 1'b0;
+      b_dacp     <= IDLE_P;
+      b_dacn     <= IDLE_N;
+      cmp_in     <= 1'b1;
+      cmp_out    <= 1'b0;
+      cmp_sample <= 1'b1;
+      cmp_tap    <= 1'b0;
+      cmp_strobe <= 1'b0;
+
+      // both refresh phases on tie the sense capacitors to vcm and the sinks' bias, so a
+      // long reset leaves no leakage drift behind
+      cmfb_p1    <= 1'b1;
+      cmfb_p2    <= 1'b1;
+    end else begin
+      // a conversion refreshes every four cycles; idle alternates the phases every cycle,
+      // so the common mode settles twice as fast after power-up and a reset
+      if (active) begin
+        cmfb_p1 <= refresh == 2'd3;
+        cmfb_p2 <= refresh == 2'd1 && !n_quiet;
+      end else begin
+        cmfb_p1 <= refresh[0];
+        cmfb_p2 <= !refresh[0];
+      end
+
+      if (active) begin
+        a_top      <= n_a_top;
+        a_rst      <= n_a_top;
+        a_in       <= n_a_in;
+        a_out      <= n_a_out;
+        a_sum      <= n_a_hold;
+        a_fb       <= n_a_hold;
+        b_top      <= n_b_top;
+        b_rst      <= n_b_top;
+        b_out      <= n_b_out;
+        b_sum      <= n_b_hold;
+        b_fb       <= n_b_hold;
+        cmp_in     <= n_in;
+        cmp_out    <= n_out;
+        cmp_sample <= n_sample;
+        cmp_tap    <= n_tap;
+        cmp_strobe <= n_strobe;
+
+        if (capture_a) begin
+          a_dacp <= cmp;
+          a_dacn <= ~cmp;
+        end else if (!n_a_amp) begin
+          a_dacp <= 8'h00;
+          a_dacn <= 8'h00;
+        end
+
+        if (capture_b) begin
+          b_dacp <= cmp;
+          b_dacn <= ~cmp;
+        end else if (spans(next, 0, 14) || spans(next, 96, 99)) begin
+          b_dacp <= IDLE_P;
+          b_dacn <= IDLE_N;
+        end else if (!n_b_amp) begin
+          b_dacp <= 8'h00;
+          b_dacn <= 8'h00;
+        end
+      end
+    end
+  end
+
+  // bank B samples only the OTA output
+  assign b_in = 1'b0;
+
+  asscyc10_combiner_ungated combiner (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .clear    (active && next == 7'd0),
+    .capture  (active && n_capture),
+    .finish   (active && next == 7'(LAST)),
+    .decision (cmp),
+    .trim     (trim),
+    .code     (code),
+    .raw      (raw),
+    .done     (done)
+  );
+
+endmodule
