@@ -12,4 +12,20 @@ OpenSTA also adds the Liberty's clock-pin group without a `when` condition to th
 
 ## Fix
 
-Not yet applied. Clock gating of the combiner and DAC registers (about 116 of the 140 flip-flops) would leave about 24 flip-flops on the free clock. Counting 110 nW for each of those, the gate cells' own clock pins and the present 1.7 uW of combinational power gives an estimate near 4 uA, which no run has confirmed. Note that the kit's OpenROAD platform lists sg13g2_lgcp_1 and sg13g2_slgcp_1 as cells not to use, so a gate must either be instantiated by name or be built from a latch and an AND gate.
+Every register that does not change on most cycles is clocked through a clock gate, a latch that is open while the clock is low and an AND gate, which synthesis replaces with the kit's sg13g2_lgcp_1. A gate opens for the edges where its group's next state differs from the present one, so every output changes on the same edge as before. The kit's OpenROAD platform lists sg13g2_lgcp_1 as a cell not to use, which keeps the mapper from choosing it but leaves an instance that synthesis places by name.
+
+| Group | Registers | Gate enable |
+|---|---|---|
+| comparator switches | 5 | next state differs |
+| bank A switches | 4 | next state differs |
+| bank B switches | 3 | next state differs |
+| DAC words of bank A, of bank B | 16 each | next state differs |
+| combiner step registers | 73 | clear or capture |
+| code | 10 | finish |
+| cycle and refresh counters, busy, cmfb_p1, cmfb_p2, done | 13 | free clock |
+
+The reset and feedback switches of each bank are driven from its top-plate and summing registers, which synthesis had already merged. With seven gates, 127 of the 140 flip-flops are gated. The supply bench (extracted ra_core, typical, signoff sim) then gave 4.02 uA for the logic against 14.64 uA before, with an unchanged analog share of 10.733 uA and the same raw codes, so idd_ua fell from 25.38 to 14.75 uA.
+
+The register-transfer test of the gating runs the gated and the ungated logic side by side in Icarus over free-running conversions, a reset in step 2, single conversions started on each phase of the idle refresh and a change of trim, and compares every output 1 ns after each change of either model.
+
+Note that the figure covers the synthesized netlist without a clock tree. The clock buffers that the OpenROAD flow adds behind the free clock and each gate are not in it.
