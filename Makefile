@@ -75,7 +75,7 @@ build/model/asscyc10_ctrl.v: $(CTRL_RTL)
 	@mkdir -p build/model
 	yosys -q -l build/model/elaborate.log -p 'read_slang $(CTRL_RTL) --top asscyc10_ctrl; hierarchy -check -top asscyc10_ctrl; proc; opt; techmap -map +/techmap.v t:$$bwmux; opt_clean; check -assert; write_verilog -noattr $@'
 
-build/model/asscyc10_model.vvp: build/model/asscyc10_ctrl.v rtl/asscyc10_combiner.sv $(MODEL_SV)
+build/model/asscyc10_model.vvp: build/model/asscyc10_ctrl.v rtl/asscyc10_combiner.sv rtl/asscyc10_clock_gate.sv $(MODEL_SV)
 	iverilog -g2012 -s asscyc10_model_harness -o $@ $^
 
 build/model/asscyc10_model_rtl.vvp: $(CTRL_RTL) $(MODEL_SV)
