@@ -154,7 +154,7 @@ A conversion takes 100 cycles of the 2 MHz clock, 50 us. The input is sampled on
      - final
      - sixth decision, code and raw registered, done in cycle 99
 
-A start from idle is taken on the clock edge that puts the common-mode refresh in its first phase, so a conversion begins one to four cycles after start rises. With start held high, conversions follow each other without a gap. rst_n is asynchronous and returns every switch to its idle state. At power-up, rst_n must be held low until the supply is within range, and released with the clock running. The first conversion after power-up should be discarded, because the summing nodes of the residue amplifier start from an undefined charge.
+A start from idle is taken on the clock edge that puts the common-mode refresh in its first phase, so a conversion begins one to four cycles after start rises. A pulse of one cycle is kept until that edge. During a conversion, start is read only in its last cycle, where it starts the next conversion back to back. With start held high, conversions follow each other without a gap. rst_n is asynchronous and returns every switch to its idle state. At power-up, rst_n must be held low until the supply is within range, and released with the clock running. The first conversion after power-up should be discarded, because the summing nodes of the residue amplifier start from an undefined charge.
 
 Electrical characteristics
 --------------------------

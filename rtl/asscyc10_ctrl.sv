@@ -52,22 +52,26 @@ module asscyc10_ctrl (
   logic [6:0] cycle;
   logic [1:0] refresh;
   logic       go;
+  logic       waiting;
   logic       next_busy;
   logic [6:0] next;
 
   // cycle counter; a start from idle waits for the refresh phase that lines cycle 0 up
-  // with cmfb_p1, and a conversion of 100 cycles keeps them lined up
-  assign go        = busy ? (cycle != 7'(LAST) || start) : (start && refresh == 2'd3);
+  // with cmfb_p1, and a conversion of 100 cycles keeps them lined up. a start pulse from
+  // idle is kept until then, so a pulse of one cycle is never lost
+  assign go        = busy ? (cycle != 7'(LAST) || start) : ((start || waiting) && refresh == 2'd3);
   assign next_busy = go;
   assign next      = (busy && cycle != 7'(LAST)) ? cycle + 7'd1 : 7'd0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy    <= 1'b0;
+      waiting <= 1'b0;
       cycle   <= 7'd0;
       refresh <= 2'd0;
     end else begin
       busy    <= next_busy;
+      waiting <= !busy && !go && (start || waiting);
       cycle   <= next_busy ? next : 7'd0;
       refresh <= refresh + 2'd1;
     end

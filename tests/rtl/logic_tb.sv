@@ -142,14 +142,20 @@ module logic_tb;
   int converted = 0;
   int aborted = 0;
 
+  bit waiting = 0;
+
   always @(posedge clk) if (rst_n) begin
     edges++;
-    if (cycle >= 0 && cycle < 99)
+    if (cycle >= 0 && cycle < 99) begin
       cycle++;
-    else if (start && (cycle == 99 || edges % 4 == 0))
+    end else if (cycle == 99) begin
+      cycle = start ? 0 : -1;
+    end else if ((start || waiting) && edges % 4 == 0) begin
       cycle = 0;
-    else
-      cycle = -1;
+      waiting = 0;
+    end else begin
+      waiting = waiting || start;
+    end
     if (cycle == 0)
       started++;
   end
@@ -344,6 +350,7 @@ module logic_tb;
   task automatic reset_now(input int cycles);
     rst_n = 1'b0;
     edges = 0;
+    waiting = 0;
     if (cycle >= 0)
       aborted++;
     cycle = -1;
@@ -371,6 +378,14 @@ module logic_tb;
     for (int phase = 0; phase < 4; phase++) begin
       next_conversion();
       start_on_phase(phase, phase == 0 ? 1 : 4 - phase + 1);
+      wait_cycle(99);
+      repeat (3 + phase) after_edge();
+    end
+
+    // a start pulse of one cycle from idle on each phase of the refresh
+    for (int phase = 0; phase < 4; phase++) begin
+      next_conversion();
+      start_on_phase(phase, 1);
       wait_cycle(99);
       repeat (3 + phase) after_edge();
     end

@@ -115,7 +115,7 @@ A conversion takes 100 cycles of the 2 MHz clock. Every switch enable is a regis
 | 85 to 93 | step 5 | decide, then a short amplify whose error is divided by 1024 at the input |
 | 94 to 99 | final | sixth decision, code and step codes registered, done at cycle 99; bank B is cleared and holds the OTA |
 
-The CMFB capacitors are refreshed in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. During a conversion they follow the table below, a refresh every four cycles. In idle the two phases alternate every cycle, so that the common mode settles twice as fast after power-up and after a reset. The refresh capacitors equal the sense capacitors, so each refresh removes half of the common-mode error. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins up to three cycles after start rises, and a conversion of 100 cycles keeps that phase. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before a bank's top plates open on the input or on a residue. The top plates of bank B also open after its clear in cycles 1 to 3 and in cycle 97, where they hold no sample, and the refresh goes on there.
+The CMFB capacitors are refreshed in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. During a conversion they follow the table below, a refresh every four cycles. In idle the two phases alternate every cycle, so that the common mode settles twice as fast after power-up and after a reset. The refresh capacitors equal the sense capacitors, so each refresh removes half of the common-mode error. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins up to three cycles after start rises, and a conversion of 100 cycles keeps that phase. A start pulse from idle is kept until that edge, so a pulse of one cycle is enough. During a conversion, start is read only in its last cycle, where it starts the next conversion back to back. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before a bank's top plates open on the input or on a residue. The top plates of bank B also open after its clear in cycles 1 to 3 and in cycle 97, where they hold no sample, and the refresh goes on there.
 
 | Cycle (conversion cycle mod 4) | cmfb_p1 | cmfb_p2 | Action |
 |---|---|---|---|
