@@ -8,7 +8,7 @@ CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp
 CTRL_RTL    := rtl/asscyc10_ctrl.sv rtl/asscyc10_combiner.sv rtl/asscyc10_clock_gate.sv
 MODEL_SV    := model/asscyc10_analog_model.sv model/asscyc10_model.sv model/asscyc10_model_harness.sv
 
-.PHONY: all netlists layout layout-png lvs-netlist logic logic-bench model unit rtl-tests gates-check gating-check test convert clean
+.PHONY: datasheet all netlists layout layout-png lvs-netlist logic logic-bench model unit rtl-tests gates-check gating-check test convert clean
 
 all: netlists logic layout convert
 
@@ -126,6 +126,12 @@ rtl-tests: build/sim/combiner_tb.vvp build/sim/combiner_untrimmed_tb.vvp gates-c
 
 unit: logic
 	python3 -m unittest discover -s tests -v
+
+# results table and plots of the datasheet, from the last sign-off run (needs matplotlib)
+RUN_NAME ?= the last sign-off run
+
+datasheet: python/datasheet.py
+	python3 python/datasheet.py build/signoff/asscyc10 "$(RUN_NAME)"
 
 # a few inputs at typical, as a first look at the converter
 convert: netlists logic

@@ -366,10 +366,12 @@ def run_decks(folders, parallel=PARALLEL):
 
 
 # comparator thresholds: every comparator of the flash on its own signal, so that one
-# bisection serves all eight; a first decision from the operating point only warms the latches
+# bisection serves all eight; a first decision from the operating point only warms the latches.
+# each decision is read in the cycle after its strobe, from the output latch: at slow_cold a
+# decision 1 mV from its threshold was still moving where the strobe fell
 THRESHOLD_STEPS = 5
 THRESHOLD_SPAN = 0.04
-SLOT = 5
+SLOT = 6
 SIGNAL_CM = 0.6
 
 
@@ -382,9 +384,10 @@ def threshold_slots():
     return [1 + SLOT * slot for slot in range(THRESHOLD_STEPS + 1)]
 
 
-# reltol 1e-3 took 990 time points against 2087 at the header's 1e-4, and moved the four
-# positive thresholds by one bin at typical; trtol 20 moved them by up to 6 mV
-THRESHOLD_OPTIONS = ".option rshunt=1e12 reltol=1e-3"
+# reltol 1e-3 took 990 time points against 2087 at the header's 1e-4, but left every output
+# latch at its metastable point through the whole run at slow_cold; trtol 20 moved the
+# thresholds by up to 6 mV
+THRESHOLD_OPTIONS = ".option rshunt=1e12 reltol=5e-4"
 
 
 def threshold_deck(options=THRESHOLD_OPTIONS):
@@ -400,7 +403,7 @@ def threshold_deck(options=THRESHOLD_OPTIONS):
         tap[first + 2] = tap[first + 3] = 1
         strobe[first + 3] = 1
         window = [0] * cycles
-        window[first + 3] = 1
+        window[first + 4] = 1
         windows.append(window)
     lines = [
         options,
@@ -448,13 +451,13 @@ def threshold_deck(options=THRESHOLD_OPTIONS):
         lines += [f"cwire_outp{index} outp{index} vss 5f", f"cwire_outn{index} outn{index} vss 5f",
                   f"cwire_t{2 * index + 1} t{2 * index + 1} vss 10f", f"cload{index} d{index} 0 2f"]
 
-    # Bisection in the deck: while strobe k is high, hold node h<j>_<k> follows decision j
-    # through 1 ns, and from its falling edge the signal moves by span/2^k down after a high
-    # decision and up after a low one.
+    # Bisection in the deck: in the cycle after strobe k, hold node h<j>_<k> follows decision j
+    # through 1 ns, and one cycle later the signal moves by span/2^k down after a high decision
+    # and up after a low one.
     lines += ["", "* bisection of every threshold, 5 kOhm signal sources"]
     for step in range(1, THRESHOLD_STEPS + 1):
         captured = [0] * cycles
-        for cycle in range(slots[step] + 4, cycles):
+        for cycle in range(slots[step] + 5, cycles):
             captured[cycle] = 1
         lines += [f"vwindow{step} window{step} 0 pwl({pwl(windows[step], '1')})",
                   f"vcaptured{step} captured{step} 0 pwl({pwl(captured, '1')})"]
@@ -710,7 +713,7 @@ def read_thresholds(path):
     times = wave[:, 0]
     decisions = []
     for first in slots[1:]:
-        at = (first + 4) * CYCLE
+        at = (first + 4.8) * CYCLE
         supply = np.interp(at, times, wave[:, 1])
         step = []
         for index in range(8):
