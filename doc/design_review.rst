@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With a 0.5 LSB last quantum, stage gain 3.987 and trim +3 round codes 128, 256 ... 896 to 0.5 LSB wide, and capacitor mismatch then takes the DNL past 0.6 LSB.
      - high
      - A fifth residue step and a sixth decision make the last quantum 1/8 LSB.
-     - ``make rtl-tests``: the combiner bench sweeps a behavioural converter of gain 3.987 with trim +3 and holds every code width within 1 ± 0.2 LSB; the same sweep with trim 0 must miss that bar. The model DNL rows are not built yet.
+     - ``make rtl-tests``: the combiner bench sweeps a behavioural converter of gain 3.987 with trim +3 and holds every code width within 1 ± 0.2 LSB; the same sweep with trim 0 must miss that bar. tests/test_model.py gives the same code widths from the real-number model at stage gain 3.987, and the model_dnl and model_dnl_mismatch rows judge the model with parameters extracted at every corner and in eight mismatch samples.
    * - R2
      - Eight rounded tester codes move by 0.03 to 0.13 LSB per trim step, so a jump fit on them picks any word from -1 to +8.
      - high
      - The trim procedure reconstructs the raw step codes for every word, averages 16 conversions a tester input and fits one slope with a step at the transition.
-     - ``tests/test_trim.py``: synthetic raw codes of known stage gain, with and without noise and comparator offset, land within one step; a rounded-code fit is shown unable to tell three words apart. The converter bench runs the procedure on transistor conversions.
+     - ``tests/test_trim.py``: synthetic raw codes of known stage gain, with and without noise and comparator offset, land within one step; a rounded-code fit is shown unable to tell three words apart. The converter bench runs the procedure on transistor conversions, and the model bench on 16 noisy model conversions of each tester input before the model rows are judged at the word it returns.
    * - R3
      - A four-input StrongARM at the ±0.5 V taps works with one device pair off at slow_cold, so its threshold follows the OTA output common mode at twice its error.
      - high
@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R6
      - In co-simulation the logic draws no current, so the supply figure leaves out 5 to 7 uA of flip-flops.
      - medium
-     - The supply bench adds OpenSTA's power of the synthesized netlist with the activity of the same run.
-     - supply.idd_ua, with its analog and logic parts printed.
+     - The supply bench adds OpenSTA's power of the synthesized netlist with the activity of the same run, and the logic's registers are clock-gated between their updates.
+     - supply.idd_ua, with its analog and logic parts printed; ``make gating-check`` holds every output of the gated logic equal to the ungated logic's.
    * - R7
      - A converter run of 16 conversions takes 16 to 26 minutes, so the sign-off run misses 30 minutes.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Nine free segment offsets absorb any DAC level error and are never printed, so alternating ±3 mV levels read error_mv 0.0.
      - medium
      - The residue fit prints each segment's offset against the mean of the nine, divided by the fitted gain, in LSB at the input (residue.dac_level_lsb and one figure a segment).
-     - ``tests/test_residue_fit.py`` reports alternating ±3 mV levels as -0.427 and +0.533 LSB (their mean is one third of a millivolt) and a pure OTA offset as zero.
+     - ``tests/test_residue_fit.py`` reports alternating ±3 mV levels as -0.427 and +0.533 LSB (their mean is one third of a millivolt) and a pure OTA offset as zero. The model extracts the DAC levels of both banks from a forced-code run of its own, and the model DNL rows judge them.
    * - R12
      - Without noise the procedure returns word 2 where 3 is right at stage gain 3.987. Every conversion of a tester input repeats one quantization error of the sixth decision, up to 1/16 LSB, so the fitted step misses by up to two words over the range of stage gains.
      - medium

@@ -55,6 +55,31 @@ The residue bench forces each first-step code in turn and steps the input so tha
 
 The converter bench converts eight DC inputs that sit 0.26 to 0.38 LSB off their code centres and leave first-step residues of alternating sign near ±0.35 and ±0.2 V. converter.inl_lsb judges the rounded codes against their best-fit line, and converter.inl_fine_lsb gives the same figure for the unrounded values at 1/8 LSB.
 
+## Real-number model
+
+model/asscyc10_analog_model.sv models the analog macro around the unchanged control logic, so the sequencer's timing, the refresh schedule and the combiner are the logic's own. Bank A holds the input plus kT/C noise where its top plates open. Each amplify phase aims the OTA output at r = G_b (v - L_b(k)) + o_b, with the stage gain G_b, the nine DAC levels L_b(k) and the offset o_b of the amplifying bank, and the output slews at the extracted rate and then settles with the extracted time constant over the phase's own length, from where the last phase left it. The tracking bank and the comparators sample that output where their top plates and gates open, and the eight comparators decide against their extracted thresholds. Noise comes from a seeded generator and can be switched off.
+
+python/model_extract.py takes every parameter from short transistor runs at the bench's own corner or mismatch sample, on the same netlists as the other benches:
+
+| Parameter | Run |
+|---|---|
+| gain, DAC levels and offset of both banks | one transient of forced codes: bank A samples twelve inputs and reads two codes at each inner segment boundary, and bank B reads the output of bank A with its own codes; bank B's levels for k = ±3 and ±4, which its input never reaches, are extrapolated with its mean step |
+| time constant and slew rate | the same transient, from bank A's 0.8 V code changes |
+| comparator thresholds | a five-step bisection of the flash with its ladder over ±40 mV, every comparator on its own signal so that one strobe decides all eight |
+| noise | .noise of the amplify network plus kT/C of the tracking bank for the noise of each step, kT/C of bank A and its feedback reset for the sampling noise |
+
+The model bench (benches/model.py) runs the extraction, then the tester procedure on model conversions with noise on, a slow ramp of 16 conversions an LSB over the whole range at the trim word and at word 0 (the same step codes through a second combiner), and a sine of 4,096 conversions at -0.5 dBFS for SFDR. INL and DNL come from code density, with the end codes left out and INL taken against the best-fit line. The converter bench runs the same extraction in its own run and converts its sixteen inputs with the model, noise off, at the same trim words. converter.model_diff_lsb is the largest code difference.
+
+Icarus runs the model around a Yosys elaboration of the control logic (build/model/asscyc10_ctrl.v, made by `make model` from the same RTL), because the phase functions of the source cost about 90 us a cycle in Icarus. A unit test converts the same noisy inputs with the source and with the elaboration and requires equal output.
+
+## Control logic
+
+The registers of asscyc10_ctrl are clocked through latch-based clock gates (sg13g2_lgcp_1 after synthesis) only on the edges where their next state differs from the present one. The switch enables, the DAC words and the combiner's registers are gated, and the cycle and refresh counters, the refresh phases and done run on the free clock. Every output changes on the same edge as without the gates, which `make gating-check` shows against the ungated logic in Icarus.
+
+The logic bench (benches/logic.py) runs tests/rtl/logic_tb.sv, in which the logic drives the real-number model with ideal parameters. It checks every cycle's switch pattern against the conversion timing below, starts held high, pulsed for one cycle on each refresh phase and in the last cycle of a conversion, a reset in every phase, trim words from -32 to +31, and every code against python/trim.py's arithmetic. The reset test (tests/rtl/logic_reset_tb.sv) runs the source and the synthesized gates with the kit's Verilog models from an unknown state and counts output bits that are ever unknown after the reset.
+
+flow/ctrl_flow.py runs the kit's stock OpenROAD flow on the synthesized netlist of asscyc10_ctrl, with the slow and fast Liberty, and times the routed block with one corner loaded at a time and a derate of ±5 %.
+
 ## Layout
 
 The residue amplifier core is drawn by layout/ra_core.tcl in Magic with the kit's device generators. The 40 active units of both banks sit in one array of 10 by 7 units with a ring of dummy units, and every bank side occupies a mirrored column pair on a common centroid. Each bottom plate leaves on its own metal3 wire under a grounded metal4 shield, the summing-node trunks run between grounded guards, and the top-plate switches sit in one row at the array's top edge. The OTA input pair and the NMOS sinks are common-centroid, and no clock wire crosses the CMFB control node. The OTA output and the loads it drives (feedback switches, CMFB and the banks' output side) leave the core on separate port pairs, outp and loadp, which asscyc10_analog joins. This lets the loop bench break the loop of the extracted core.
@@ -130,19 +155,21 @@ At power-up rst_n must be held low until the supply is within range, and release
 
 ## Building and testing
 
-The project needs the `signoff` command, the project's sign-off tool, with xschem, ngspice, Icarus Verilog, Yosys and OpenSTA on the path and the IHP SG13G2 kit under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the `signoff` command, the project's sign-off tool, with xschem, ngspice, Icarus Verilog, Yosys, OpenSTA, Magic and OpenROAD on the path, the IHP SG13G2 kit under $PDK_ROOT and the OpenROAD flow scripts with their ihp-sg13g2 platform under $FLOW_HOME. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
     make        # every view: netlists, synthesized logic, co-simulation builds, the core's layout; then converts two inputs at typical
     make test   # what CI runs: builds, unit tests, logic tests, then signoff run on every configuration
+    make datasheet RUN_NAME="..."   # doc/datasheet_results.rst and the plots from build/signoff/asscyc10 (needs matplotlib)
 
 | Path | Content |
 |---|---|
 | xschem/ | leaf cells: ota, cmfb, bias, cap_bank, bottom_switches, comparator, ladder |
 | spice/ | ra_core, flash and asscyc10_analog, hand-written |
-| rtl/ | asscyc10_ctrl, asscyc10_combiner and the co-simulation wrapper |
+| rtl/ | asscyc10_ctrl, asscyc10_combiner, the clock gate and the co-simulation wrapper |
+| model/ | real-number model of the analog macro and its Icarus harness |
 | benches/ | sign-off decks and command benches; benches/blocks/ holds block benches that gate nothing |
-| python/ | trim procedure, residue fit, linearity fit, converter deck builder |
-| flow/ | synthesis and OpenSTA power scripts |
+| python/ | trim procedure, residue fit, linearity and code-density figures, converter deck builder, model extraction and model runs, datasheet generator |
+| flow/ | synthesis, OpenSTA power scripts, and the OpenROAD flow script of asscyc10_ctrl with its configuration and constraints |
 | tests/ | unit tests, logic testbenches, test cases and planted faults |
 | layout/ | Magic Tcl script of the drawn residue amplifier core, and the script that draws doc/ra_core_layout.png |
-| doc/ | design review table, simulation budget, attempt records and notes on design failures |
+| doc/ | datasheet, design review table, simulation budget, crossed corners, attempt records and notes on design failures |
