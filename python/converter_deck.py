@@ -110,15 +110,19 @@ def digital_names(prefix, bits):
     return [f"{prefix}_{name}" for name in bits]
 
 
-# KLU and a reltol of 1e-3 cut the run time of 1,000 MOSFETs by three, and trapezoidal
-# integration took 15 % fewer Newton iterations than gear in the same deck. A 1 Tohm shunt on every node,
+# KLU and a loose reltol cut the run time of 1,000 MOSFETs by three, and trapezoidal
+# integration took 15 % fewer Newton iterations than gear in the same deck. On a fully loaded
+# machine a typical run took 1,764 s of CPU at reltol 2e-3 against 2,528 s at 1e-3, where one
+# process stopped on a time step and ran again; the trim word moved from +4 to +3 and the INL
+# from 0.395 to 0.455 LSB. A 1 Tohm shunt on every node,
 # which a floating comparator gate (150 fF) would need 150 ms to feel, lets the operating point
 # converge and kept a strobe from stopping a run with "timestep too small"
-OPTIONS = ".option method=trap klu reltol=1e-3 rshunt=1e12"
+OPTIONS = ".option method=trap klu reltol=2e-3 rshunt=1e12"
 
 # a run that still stops on a time step is run again with these, in turn; the last one keeps
 # the kit's own gear and reltol from the header
-RETRY_OPTIONS = [".option method=trap klu reltol=5e-4 rshunt=1e12", ".option klu rshunt=1e12"]
+RETRY_OPTIONS = [".option method=trap klu reltol=1e-3 rshunt=1e12", ".option method=trap klu reltol=5e-4 rshunt=1e12",
+                 ".option klu rshunt=1e12"]
 
 # average branch currents of the last conversion, as the deck measures them
 CURRENTS = {"supply": "vdd#branch", "drivers": "vdd_logic#branch", "reference": "vdd_reference#branch",
@@ -337,7 +341,8 @@ def start_run(folder, inputs, trim, vvp, header, netlist, reset=None, drift=None
         circuit = circuit.replace(f".include {ROOT}/spice/ra_core.spice\n", "")
     deck.write_text("asscyc10 converter\n" + Path(header).read_text() + cells + circuit + ".end\n")
     log = open(folder / "ngspice.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+    command = [sys.executable, str(ROOT / "python/slot.py"), "ngspice", "-b", deck.name]
+    process = subprocess.Popen(command, cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
     done = len(inputs) - (1 if reset else 0)
     job = (folder, inputs, trim, vvp, header, netlist, reset, drift, early)

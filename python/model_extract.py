@@ -334,8 +334,9 @@ def run_decks(folders, parallel=PARALLEL):
             while waiting and len(running) < parallel:
                 folder = waiting.pop(0)
                 log = open(folder / "ngspice.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", f"{folder.name}.sp"], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+                command = [sys.executable, str(ROOT / "python/slot.py"), "ngspice", "-b", f"{folder.name}.sp"]
+                process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                           env=dict(os.environ, PDK="ihp-sg13g2"))
                 running[process.pid] = (folder, process, log)
             time.sleep(0.2)
             for pid in list(running):
