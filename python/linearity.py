@@ -49,7 +49,8 @@ def code_density(codes):
     past both ends of the range.
 
     dnl holds codes 1 ... 1022 and inl their 1,023 edges. The end codes collect the overrange and
-    are left out. Widths are scaled to their mean, and INL is each edge's distance from the
+    are left out. A code that the ramp never hits has a DNL of -1, the end codes' neighbours
+    included. Widths are scaled to their mean, and INL is each edge's distance from the
     best-fit line of the edges, so offset and gain drop out."""
     codes = numpy.asarray(codes)
     if codes.ndim != 1 or len(codes) == 0:
@@ -61,9 +62,11 @@ def code_density(codes):
     if codes.min() < 0 or codes.max() > CODES - 1:
         raise ValueError(f"a code is outside 0 ... {CODES - 1}")
 
+    # a converter that never reaches an end code within the ramp's overrange shows the codes
+    # past its last one as missing, and the last code it reaches as wide
     hits = numpy.bincount(codes, minlength=CODES)
-    if hits[0] == 0 or hits[-1] == 0:
-        raise ValueError("the ramp does not reach both end codes")
+    if numpy.count_nonzero(hits) < 2:
+        raise ValueError("the ramp hits fewer than two codes")
     widths = hits[1:-1] / numpy.mean(hits[1:-1])
     edges = numpy.concatenate([[0.0], numpy.cumsum(widths)])
     index = numpy.arange(len(edges))

@@ -170,6 +170,14 @@ class CodeDensity(unittest.TestCase):
         dnl, _ = linearity.code_density(ramp_codes(planted={512: 0}))
         self.assertAlmostEqual(linearity.worst(dnl), -1.0, delta=0.01)
 
+    def test_end_codes_not_reached(self):
+        dnl, _ = linearity.code_density(ramp_codes(planted={1021: 0, 1022: 0, 1023: 0}))
+        self.assertAlmostEqual(dnl[1020], -1.0, delta=0.01)
+        self.assertAlmostEqual(dnl[1021], -1.0, delta=0.01)
+        self.assertAlmostEqual(linearity.worst(dnl), -1.0, delta=0.01)
+        dnl, _ = linearity.code_density(ramp_codes(planted={0: 0, 1: 0}))
+        self.assertAlmostEqual(dnl[0], -1.0, delta=0.01)
+
     def test_worst_in_both_orders(self):
         for wide, narrow in ((300, 700), (700, 300)):
             dnl, _ = linearity.code_density(ramp_codes(32, planted={wide: 48, narrow: 24}))
@@ -188,8 +196,8 @@ class CodeDensity(unittest.TestCase):
         self.assertGreater(linearity.worst(inl), -0.36)
 
     def test_garbled_codes_fail(self):
-        for codes in ([], [0, 1024], [-1, 1023], [0, 3.5, 1023], [0, math.nan, 1023], np.arange(1023),
-                      np.arange(1, 1024), [[0, 1023]]):
+        for codes in ([], [0, 1024], [-1, 1023], [0, 3.5, 1023], [0, math.nan, 1023], [512] * 40,
+                      [[0, 1023]]):
             with self.assertRaises(ValueError, msg=str(codes)[:40]):
                 linearity.code_density(codes)
         for values in ([], [math.nan], [[1.0]]):
