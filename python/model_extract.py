@@ -755,6 +755,12 @@ def residue_rows(wave, readings):
 def settling(wave, timeline, readings):
     """Time constant and slew rate from bank A's code changes within one amplify phase,
     medians over the changes."""
+    taus, slews = settling_changes(wave, timeline, readings)
+    return float(np.median(taus)), float(np.median(slews))
+
+
+def settling_changes(wave, timeline, readings):
+    """Time constant and slew rate of each of bank A's code changes within one amplify phase."""
     times, output = wave[:, 0], wave[:, 1]
     edges = sorted({cycle * CYCLE for levels in timeline.levels.values()
                     for cycle in range(1, timeline.cycles) if levels[cycle] != levels[cycle - 1]})
@@ -771,7 +777,7 @@ def settling(wave, timeline, readings):
         slews.append(slew_rate(times, output, start + 20e-9, start + CYCLE))
     if not taus:
         raise ExtractError("no code change of bank A to settle from")
-    return float(np.median(taus)), float(np.median(slews))
+    return taus, slews
 
 
 # noise
@@ -836,12 +842,16 @@ def extract(folder, header, netlist, parallel=PARALLEL):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = Path(netlist).read_text()
-    timeline, readings, reads = residue_schedule()
-    stop = reads[-1] * CYCLE + 10e-9
+
+    # the residue points in two transients side by side, each half from its own operating point
+    schedules = [residue_schedule(points) for points in (POINTS[:len(POINTS) // 2], POINTS[len(POINTS) // 2:])]
+    stops = [reads[-1] * CYCLE + 10e-9 for _, _, reads in schedules]
     threshold_circuit, _ = threshold_deck()
     decks = [
-        write_deck(folder, "residue", "model extraction: forced-code residues", header, cells,
-                   residue_deck(cells, timeline, stop), ["ra_core"]),
+        write_deck(folder, f"residue{index}", "model extraction: forced-code residues", header, cells,
+                   residue_deck(cells, timeline, stop), ["ra_core"])
+        for index, ((timeline, _, _), stop) in enumerate(zip(schedules, stops))
+    ] + [
         write_deck(folder, "threshold", "model extraction: comparator thresholds", header, cells,
                    threshold_circuit, []),
         write_deck(folder, "noise", "model extraction: noise", header, cells, noise_deck(),
@@ -851,9 +861,16 @@ def extract(folder, header, netlist, parallel=PARALLEL):
     ]
     results = run_decks(decks, parallel)
 
-    wave = read_wave(folder / "residue/residue_wave.txt", 2)
-    check_reached(wave, stop, "residue")
-    rows = residue_rows(wave, readings)
+    rows = {"a": [], "b": []}
+    taus, slews = [], []
+    for index, ((timeline, readings, _), stop) in enumerate(zip(schedules, stops)):
+        wave = read_wave(folder / f"residue{index}/residue_wave.txt", 2)
+        check_reached(wave, stop, "residue")
+        for bank, part in residue_rows(wave, readings).items():
+            rows[bank] += part
+        changes = settling_changes(wave, timeline, readings)
+        taus += changes[0]
+        slews += changes[1]
     params = {}
     for bank in "ab":
         gain, offset, levels = fit_bank(rows[bank])
@@ -861,7 +878,7 @@ def extract(folder, header, netlist, parallel=PARALLEL):
         params[f"offset_{bank}"] = offset
         for index, level in enumerate(all_levels(levels)):
             params[f"level_{bank}_{index}"] = level
-    params["tau_s"], params["slew_v_per_s"] = settling(wave, timeline, readings)
+    params["tau_s"], params["slew_v_per_s"] = float(np.median(taus)), float(np.median(slews))
     for index, threshold in enumerate(read_thresholds(folder / "threshold/threshold_wave.txt")):
         params[f"threshold_{index}"] = threshold
     echoes = read_echoes(results["unit"][0], ["kelvin", "unit_f", "check_v"])
