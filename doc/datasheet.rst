@@ -14,7 +14,7 @@ Features:
 * ±0.8 V differential input around a 0.6 V common mode
 * half-scale residue characteristic with a residue gain of 4, redundancy of ±0.1 V in every step
 * one production trim word on a pin, computed from eight tester inputs
-* about 25 uA from the supply at 1.2 V while converting, bias included
+* about 15 uA from the supply at 1.2 V while converting, bias included
 * free-running when start is held high
 
 Ports
@@ -115,9 +115,7 @@ Operating conditions
 Transfer function
 -----------------
 
-The output code is
-
-.. code-block:: none
+The output code is ::
 
    code = 512 + 128 (d1 + d2 q + d3 q^2 + d4 q^3 + d5 q^4 + d6 q^5),   q = (1 + trim / 1024) / 4
 

@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The sign-off run takes 92 minutes, and one typical converter run costs 3,829 s of CPU with 21 of 118 rising clock edges stepped over.
      - high
      - The converter deck's clock is a PWL that rises in 2 ns and falls over the rest of the cycle, so every rising edge is resolved and the falling edge sets no breakpoint. It integrates with the trapezoidal method, starts three edges after the reset, and the residue deck reads at the converter's own edge with its largest step raised.
-     - doc/simulation_budget.rst and the wall time of each sign-off run. Magic extracts every finger as its own transistor, 228 in the core against 43 in its schematic, so the benches of signoff/asscyc10.toml simulate the extraction with parallel fingers merged into one instance with m (python/merge_parallel.py, 59 instances), which took the residue bench from 703 to 510 s at typical with equal figures.
+     - doc/simulation_budget.rst and the wall time of each sign-off run. Magic extracts every finger as its own transistor, 228 in the core against 43 in its schematic, so the benches of signoff/asscyc10.toml simulate the extraction with parallel fingers merged into one instance with m (python/merge_parallel.py, 59 instances), which took the residue bench from 703 to 510 s at typical with equal figures. With the model, the logic bench and the flow added, the sign-off run took 70 minutes, and the converter deck at reltol 2e-3, one machine-wide slot for each ngspice process of a command bench and the extraction in two transients brought the clean-clone CI run to 56 min 23 s (doc/failures/ci-wall-time-model.md).
    * - R21
      - A bottom-plate wire that couples 1 fF into a top plate moves a DAC level by 0.67 % of a unit, and the schematic carries no plate parasitics.
      - medium

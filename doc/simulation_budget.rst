@@ -1,9 +1,11 @@
 Simulation budget
 =================
 
-A sign-off run simulates every bench of ``signoff/asscyc10.toml`` once for each corner that one of its rows names and once for each mismatch sample at the typical corner. CI runs the whole sign-off on 8 cores within 60 minutes, which is about 7 CPU-hours for every configuration together. signoff starts the benches in the order of the configuration, eight at a time, so the seven converter runs and the supply run start first.
+A sign-off run simulates every bench of ``signoff/asscyc10.toml`` once for each corner that one of its rows names and once for each mismatch sample at the typical corner. CI runs the whole sign-off on 8 cores within 60 minutes, which is about 7 CPU-hours for every configuration together. signoff runs eight bench runs at a time and starts them in the order of their rows, so the converter and supply runs start first and the benches of the project's own rows (recovery, comparator) come last.
 
-The figures below come from the sign-off run, a clean-clone ``.ci/run`` on this machine, in which every bench simulates the residue amplifier core extracted from its layout with its parallel fingers merged. The converter and recovery benches print the CPU time of their ngspice processes, and the residue deck prints ngspice's own analysis time. For the other benches the table gives the wall time of each run from its folder's files, which is close to its CPU time because each is a single process. CPU time rises with the load: the residue run at typical, which shared the cores with the seven converter runs and their 28 processes, took 962 s, and the same deck took 274 s in a run alone.
+The figures below come from the sign-off run, a clean-clone ``.ci/run`` on this machine of the commit named in the README's results, in which every bench simulates the residue amplifier core extracted from its layout with its parallel fingers merged. The converter, model and recovery benches print the CPU time of their ngspice processes. For the deck benches the table gives the wall time of each run from its folder's files, which is close to its CPU time because each is a single process on a machine that is never oversubscribed by more than a few processes.
+
+Every ngspice process that a command bench starts first takes one of eight machine-wide slots (python/slot.py) and holds it until it exits. Without the slots the seven converter runs put 49 processes on the 8 cores, and a typical converter run took 2,528 s of CPU against 2,090 s with the machine to itself (doc/failures/ci-wall-time-model.md).
 
 Runs and CPU time
 -----------------
@@ -18,51 +20,63 @@ Runs and CPU time
      - Total
    * - converter
      - 7: four corners, and three mismatch samples at typical
-     - 1,993 s typical, 1,968 s slow_cold, 1,883 s slow_hot, 2,184 s fast_hot; 1,995, 1,963 and 1,992 s in samples 1 to 3 (CPU)
-     - 13,978 s
+     - 1,526 s typical, 2,299 s slow_cold, 1,894 s slow_hot, 1,837 s fast_hot; 2,308, 1,679 and 1,866 s in samples 1 to 3 (CPU, of which 119 to 160 s is the model's extraction)
+     - 13,409 s
+   * - model
+     - 12: four corners, and eight mismatch samples at typical
+     - extraction 119 to 180 s and Icarus 41 to 46 s (CPU)
+     - about 2,300 s
    * - residue
      - 12: four corners, and eight mismatch samples at typical
-     - 962 s typical, 411 to 504 s at the other corners, 393 to 448 s in the samples (analysis time)
-     - 5,649 s
+     - 333 to 561 s (wall)
+     - about 5,070 s
    * - supply
      - 1: typical
-     - 250 s (CPU of the transient), 944 s wall with the OpenSTA power run while the converter runs shared the cores
-     - about 250 s
+     - 205 s (wall, with the OpenSTA power run)
+     - about 205 s
    * - recovery
-     - 1: typical, eight processes side by side
-     - 1,353 s (CPU)
-     - 1,353 s
-   * - comparator
-     - 5: slow_cold and fast_hot, and three mismatch samples at typical; 2 more for the planted comparator fault
-     - 558 to 637 s (wall)
-     - about 4,100 s
+     - 1: typical, eight processes
+     - 1,086 s (CPU)
+     - 1,086 s
    * - startup
      - 4: four corners
-     - 222 to 276 s (wall)
-     - about 1,000 s
+     - 179 to 243 s (wall)
+     - about 810 s
+   * - comparator
+     - 5: slow_cold and fast_hot, and three mismatch samples at typical
+     - 73 to 133 s (wall)
+     - about 560 s
    * - loop
      - 4: four corners
-     - 26 to 48 s (wall)
+     - 31 to 43 s (wall)
      - about 150 s
    * - noise
      - 4: four corners
-     - 18 to 23 s (wall)
+     - 17 to 26 s (wall)
      - about 85 s
+   * - flow
+     - 1, no corner
+     - 495 s (CPU on 2 threads, 429 s wall)
+     - 495 s
+   * - logic
+     - 1, no corner
+     - 3 s of Icarus (5 s wall)
+     - 5 s
    * - total
-     - 38, and two reruns for the planted fault
+     - 52 runs, and the planted faults
      -
-     - about 26,600 s, 7.4 CPU-hours
-   
-The signoff run of signoff/asscyc10.toml took 59 min 26 s: 3,168 s for the rows and 398 s for the planted comparator fault, whose two comparator runs end the run with six cores idle. signoff/ra_core.toml adds the loop bench at four corners on Magic's own extraction, the kit's DRC, LVS and a C-only extraction of the drawn core, and the planted layout fault, 33 s in all. The whole ``.ci/run`` took 60 min 39 s on 8 cores. With the comparator bench cut to four steps and the two configurations run side by side, a second clean-clone run took 58 min 17 s, the asscyc10 signoff run 57 min 18 s with 316 s for the planted fault.
+     - about 24,200 s, 6.7 CPU-hours
 
-Magic extracts every finger of a multi-finger transistor as its own instance, 228 transistors in the core against 43 in its schematic. ``make layout`` therefore merges the parallel fingers of the extraction into one instance with m (python/merge_parallel.py), which the benches of signoff/asscyc10.toml simulate, 59 transistors in the core. Run side by side on the same residue deck, the merged extraction took 510 s of CPU and the unmerged one 703 s, with error_mv of 0.00832 and 0.00836 mV and every DAC level within 0.0001 LSB.
+The planted faults rerun their rows in copies of the project after every row has run: the comparator fault two comparator runs, the DAC reference fault four model runs, two at a time, and the logic fault one logic run. signoff/ra_core.toml runs beside it: the kit's DRC, LVS and a C-only extraction of the drawn core, the loop bench at four corners on Magic's own extraction, and the planted layout fault. The wall times of the last sign-off run are in the README.
 
 Converter run
 -------------
 
-The converter bench simulates eight tester conversions, two to a process in four processes side by side, then eight DC conversions at the trim word in the same way. Each process starts from an operating point with the reset's switch settings and bank B cleared, releases the reset, and raises start at its third clock edge. About 90 % of the CPU time goes into loading the device models, mostly the PSP models of 1,013 MOSFET instances (809 in the macro with the merged extraction of the core, 456 of them in the comparators, and 204 in the kit buffers), so the cost of a run follows its Newton iterations.
+The converter bench simulates eight tester conversions, two to a process in four processes side by side, then eight DC conversions at the trim word in the same way. The model's extraction runs beside the tester conversions, and the model converts the same sixteen inputs in Icarus at the end. Each process starts from an operating point with the reset's switch settings and bank B cleared, releases the reset, and raises start at its third clock edge. About 90 % of the CPU time goes into loading the device models, mostly the PSP models of 1,013 MOSFET instances (809 in the macro with the merged extraction of the core, 456 of them in the comparators, and 204 in the kit buffers), so the cost of a run follows its Newton iterations.
 
 Every rising clock edge costs about 24 time points even in a cycle where only the CMFB refresh switches: five within the 2 ns clock ramp, four more until the end of the bridges' 1 ns output ramp, and about fifteen while the step grows back from a tenth of a nanosecond to a few hundred nanoseconds. Cycles with a strobe or a bank change take 30 to 44. The falling clock edge drives nothing analog, so the clock falls linearly over the rest of the cycle and places no breakpoint of its own. Every rising edge has a time point at the end of its ramp, and the logic sees it within 0.6 ns of its 0.5 V crossing.
+
+The deck integrates with the trapezoidal method and KLU at reltol 2e-3, with a 1 TOhm shunt on every node. A process that stops with "timestep too small" runs again at reltol 1e-3, then 5e-4, then with the header's gear and reltol. In the sign-off run one process at slow_cold and one in sample 1 ran again, which is why those two runs cost about 450 s more than the others. Against reltol 1e-3, a typical run on a fully loaded machine took 1,764 s of CPU against 2,528 s, the trim word moved from +4 to +3 and the INL from 0.395 to 0.455 LSB, and the recovery bench gave the same three figures.
 
 The deck's clock and integration settings were chosen in one-conversion decks at typical on the schematic, four run side by side, with tester input +0.025 V at trim 0 and DC input -0.7125 V at trim +9. Each row changes the deck of the row above it unless it says otherwise. trtol is set through ngspice's xtrtol, which takes its place in a circuit with XSPICE devices.
 
@@ -90,23 +104,23 @@ The deck's clock and integration settings were chosen in one-conversion decks at
      - 13,721
      - 139 s
      - 0x634644, 99.0749 mV
-   * - and a largest step of 500 ns (the deck as used)
+   * - and a largest step of 500 ns (the deck at reltol 1e-3)
      - 13,571
      - 135 s
      - 0x634644, 99.0728 mV
-   * - the deck as used with abstol 1e-10
+   * - the same deck with abstol 1e-10
      - 13,467
      - 129 s
      - 0x634644, 99.0729 mV; not used, 0.8 % fewer iterations
-   * - the deck as used with reltol 2e-3
+   * - the same deck with reltol 2e-3 (the deck as used)
      - 11,388
      - 113 s
-     - 0x444254, 99.0897 mV; not used
-   * - the deck as used with trtol 10
+     - 0x444254, 99.0897 mV
+   * - the same deck with trtol 10
      - 12,694
      - 136 s
      - 0x444254, 99.0733 mV; not used
-   * - the deck as used, -0.7125 V at trim +9
+   * - the deck at reltol 1e-3, -0.7125 V at trim +9
      - 13,716
      - 148 s
      - 0x334360, 345.1581 mV
@@ -119,8 +133,9 @@ The deck's clock and integration settings were chosen in one-conversion decks at
      - 126 s
      - 0x334360, 345.1143 mV; not used
 
-The input of +0.025 V leaves a first-step residue 0.9 mV below the nominal +0.1 V threshold of the second step, so that decision flips with small numerical changes. The flipped raw code 0x444254 takes one unit more in the second step and four fewer in the third, and differs in the last two steps as well. The two raw codes lie 0.25 LSB apart untrimmed and both give code 528. Looser tolerances moved the larger residue by 44 to 45 uV, and the gear method with the new clock stopped once with "timestep too small" 50 ns after a clock edge, so neither is used. The charge tolerance stays at its default.
+The input of +0.025 V leaves a first-step residue 0.9 mV below the nominal +0.1 V threshold of the second step, so that decision flips with small numerical changes. The flipped raw code 0x444254 takes one unit more in the second step and four fewer in the third, and differs in the last two steps as well. The two raw codes lie 0.25 LSB apart untrimmed and both give code 528. Looser tolerances moved the larger residue by 44 to 45 uV, 0.03 LSB at the input.
 
-Tighter tolerances give a larger first-step residue for -0.7125 V at trim +9: 345.1955 mV with gear and 345.2080 mV with the trapezoidal method at reltol 3e-4. The deck as used gives 345.1581 mV, the earlier deck with its edges corrected 345.1417 mV and the earlier deck as it was 345.0868 mV. A reltol of 1e-4 could not be tried, because the operating point of this deck fails at that tolerance.
+Model bench
+-----------
 
-In the converter run at commit 2f7c001, fifteen of the sixteen raw codes equal those of the earlier deck, all eight DC codes among them, and the trim word is +9 in both. The tester input +0.175 V gives 0x354245 instead of 0x254245: its fifth residue, which the last decision compares with -0.3 V, is -299.3 mV in this deck and -301.1 mV in the earlier one, and the two raw codes differ by 0.125 LSB and give the same code 624. The first-step residues of the sixteen conversions moved by 9 to 71 uV. For the two inputs of the table above, the corrected clock edges alone moved them by +15.6 uV and +54.9 uV, against +11.6 uV and +71.4 uV in all.
+The extraction runs five decks, at most three side by side: the forced-code residue points of both banks as two transients of about 60 s of CPU each, the threshold bisection of the flash (about 34 s), the .noise of the amplify network (about 9 s) and a short deck for the unit capacitor and temperature. The Icarus part then converts 128 tester conversions, a ramp of 16,640 conversions and a sine of 4,096 conversions in about 43 s of CPU, with the control logic as a Yosys elaboration of the source. The two residue halves start from their own operating points. At typical they gave every gain, level and offset within 1.2e-6 of one transient over all twelve points, and the slew rate within 4 ppm (signoff sim, extracted core).

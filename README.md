@@ -23,13 +23,20 @@ The residue amplifier uses the half-scale residue transfer characteristic with a
 
 ## Results
 
-Every figure below comes from the sign-off run, a clean-clone `.ci/run` of the circuits and benches of this version on 8 cores, which took 60 min 39 s. A second clean-clone run, with the comparator bench's four-step search and the two configurations side by side, took 58 min 17 s and ended SIGNOFF OPEN for both; the comparator figures below come from it. In the first run the signoff run of signoff/asscyc10.toml took 59 min 26 s and ended SIGNOFF OPEN, and that of signoff/ra_core.toml took 33 s and ended SIGNOFF OPEN. The converter, supply, recovery, residue, loop, noise and startup benches simulate the residue amplifier core extracted from its layout, with its parallel fingers merged; the comparator bench and the other blocks are schematics. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+Every figure below comes from the sign-off run, a clean-clone `.ci/run` of commit 9ba1d20 on 8 cores with an empty HOME, which took 56 min 23 s and ended SIGNOFF OPEN for both configurations. The signoff run of signoff/asscyc10.toml took 54 min 56 s (51 min 25 s for the rows, 210 s for the three planted faults), and that of signoff/ra_core.toml, run beside it, 58 s. The converter, supply, recovery, residue, loop, noise, startup and model benches simulate the residue amplifier core extracted from its layout, with its parallel fingers merged; the comparator bench and the other blocks are schematics. Every row of the specification is met except refresh_phase, a project row, and the rows not met are listed in signoff/pending. doc/datasheet.rst gives the same figures as a characterization table.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.395 LSB on the rounded codes, 0.089 LSB on the unrounded values (trim word +4) | converter bench, extracted core, typical |
-| inl_corners | ±2 LSB | 0.395 typical, 0.455 slow_cold (trim +3), 0.467 slow_hot (+6), 0.505 fast_hot (+7); unrounded 0.089, 0.056, 0.105, 0.128 | converter bench, extracted core, every corner |
-| inl_typical_mismatch | ±1 LSB | 0.467, 0.508 and 0.281 LSB in samples 1 to 3 (trim +4 in each); unrounded 0.268, 0.155, 0.121 | converter bench, extracted core, three mismatch samples |
+| inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.455 LSB on the rounded codes, 0.038 LSB on the unrounded values (trim word +3) | converter bench, extracted core, typical |
+| inl_corners | ±2 LSB | 0.455 typical, 0.455 slow_cold (trim +3), 0.467 slow_hot (+6), 0.505 fast_hot (+6); unrounded 0.038, 0.056, 0.105, 0.094 | converter bench, extracted core, every corner |
+| inl_typical_mismatch | ±1 LSB | 0.467, 0.508 and 0.281 LSB in samples 1 to 3 (trim +4 in each); unrounded 0.269, 0.155, 0.121 | converter bench, extracted core, three mismatch samples |
+| model_agreement | ±1 LSB | largest code difference 1 at typical, 0 slow_cold, 1 slow_hot, 1 fast_hot over the 16 inputs of each run; 2, 2 and 1 in samples 1 to 3, where the row does not apply and the extraction's decks draw their own mismatch | converter bench, extracted core and model, noise off |
+| model_inl, after trim | ±1 LSB | 0.215 typical, 0.202 slow_cold, 0.209 slow_hot, 0.225 fast_hot | model bench, parameters from extracted-core runs |
+| model_inl_mismatch | ±1 LSB | 0.216 to 0.393 LSB in samples 1 to 8 | model bench |
+| model_dnl, after trim | ±0.6 LSB | 0.250 typical, 0.313 slow_cold, 0.188 slow_hot, 0.313 fast_hot | model bench |
+| model_dnl_mismatch | ±0.6 LSB | 0.250 to 0.313 LSB in samples 1 to 8 | model bench |
+| model INL and DNL at trim 0 (reported) | | INL 0.334 to 0.543 LSB, DNL 0.438 to 0.875 LSB at the corners | model bench |
+| model_sfdr (stretch) | 72 dB | 81.5 typical, 82.3 slow_cold, 83.3 slow_hot, 83.6 fast_hot; 68.5 to 84.1 dB in the samples, where no row applies | model bench, -0.5 dBFS sine of 4,096 conversions |
 | first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.351 V at every corner, 0.355 V in the samples | converter bench, extracted core |
 | residue_error at ±0.4 V | 0.8 mV | 0.0104 mV typical, 0.0100 slow_cold, 0.0215 slow_hot, 0.0408 fast_hot (stage gain 3.9851, 3.9880, 3.9790, 3.9732); 0.0095 to 0.0115 mV in samples 1 to 8 | residue bench, extracted core |
 | DAC levels (residue.dac_level_lsb, no row) | | 0.026 LSB typical, at most 0.033 LSB at the corners, 0.051 to 0.251 LSB in samples 1 to 8 | residue bench, extracted core |
@@ -37,15 +44,16 @@ Every figure below comes from the sign-off run, a clean-clone `.ci/run` of the c
 | phase_margin_cm | 60 deg | 81.0 typical, 82.5 slow_cold, 81.6 slow_hot, 82.1 fast_hot | loop bench, extracted core |
 | startup | 20 us | 10.45 us typical, 14.45 slow_cold, 10.45 slow_hot, 10.45 fast_hot | startup bench, whole analog macro, extracted core |
 | noise, input-referred estimate | 400 uV rms | 111.6 typical, 97.8 slow_cold, 121.5 slow_hot, 132.7 fast_hot | noise bench (.noise and kT/C), extracted core |
-| supply_current | 50 uA | 25.38 uA: 10.73 uA analog and drivers from the transient, 14.64 uA logic as a Liberty estimate, both over the second of two back-to-back conversions; the stretch goal of 25 uA is missed by 0.38 uA. The bench reference draws 1.00 uA (iref) and 2.08 uA (vrefp), which are not included | supply bench, extracted core, typical |
-| comparator_threshold (project row) | 15 mV | 3.2 mV slow_cold, 3.2 mV fast_hot (four-step search, second clean-clone run) | comparator bench, schematic, vcmc from the bias block |
-| comparator_threshold_mismatch (project row) | 15 mV | 5.4, 3.2 and 5.4 mV in samples 1 to 3 (four-step search, second clean-clone run) | comparator bench, schematic |
+| supply_current, and the stretch goal | 50 uA, 25 uA | 14.76 uA: 10.73 uA analog and drivers from the transient, 4.02 uA logic as a Liberty estimate on the netlist before the clock tree, both over the second of two back-to-back conversions. The bench reference draws 1.00 uA (iref) and 2.08 uA (vrefp), which are not included | supply bench, extracted core, typical |
+| logic_bench, logic_reset | 0 | 0 failed checks of 32,999, 0 unknown output bits | logic bench, Icarus |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns | 0 violations, setup slack 189.4 ns, hold slack 0.108 ns, the worst of the slow and fast corners with a 5 % derate | flow bench, stock OpenROAD flow |
+| comparator_threshold (project row) | 15 mV | 1.1 mV slow_cold, 3.2 mV fast_hot | comparator bench, schematic, vcmc from the bias block |
+| comparator_threshold_mismatch (project row) | 15 mV | 5.4, 3.2 and 5.4 mV in samples 1 to 3 | comparator bench, schematic |
 | reset_recovery (project row) | 1 LSB | 0.000 LSB: 712.375 after a reset in step 2, against the second of two conversions of 0.3125 V from the usual start (trim 0) | recovery bench, extracted core, typical |
 | drift_recovery (project row) | 1 LSB | 0.375 LSB: 712.750 and 712.125 after starts with the OTA outputs at vdd and at vss | recovery bench, extracted core, typical |
 | refresh_phase (project row) | 0 conversions | missed: 2 of 4 conversions differ by one unit of the sixth decision, 0.125 LSB, at a numerical error of about 0.1 mV (doc/failures/refresh-phase-start-edge.md) | recovery bench, extracted core, typical |
-| model rows, logic bench and flow | | not built | |
 
-The untrimmed offset and gain error of the best-fit line are 0.004 LSB and 0.123 % at typical and within 0.253 LSB and 0.123 % everywhere (converter bench, reported and not gated). Both planted faults are caught: the narrow comparator input device leaves the comparator bench without a figure at slow_cold and fast_hot, and LVS refuses the bridged bottom-plate track. The crossed corners of the specification's ranges are in doc/crossed_corners.rst.
+The untrimmed offset and gain error of the best-fit line are 0.001 LSB and 0.036 % at typical and within 0.253 LSB and 0.085 % everywhere (converter bench, reported and not gated). All four planted faults are caught: the narrow comparator input device leaves the comparator bench without a figure at slow_cold and fast_hot, the DAC reference switch labelled vrefn takes the model's DNL past its limit, the second decide phase begun one cycle early fails the logic bench, and LVS refuses the bridged bottom-plate track. The crossed corners of the specification's ranges are in doc/crossed_corners.rst.
 
 The first conversion of each converter process used to read 0.36 to 0.51 LSB off the later ones, because the deck found its operating point with every switch open, and the tester inputs were paired so that this offset moved the fitted step, which took the trim word to +9 at typical. The deck now starts from the reset's switch settings with bank B cleared, the state that a conversion leaves, and the pairs put the first conversions on the outer inputs of each side, where an offset leaves the step alone.
 
@@ -95,9 +103,8 @@ These shortfalls against the plan's budgets are not rows of the specification. E
 | Budget | Plan | Found | Run |
 |---|---|---|---|
 | OTA DC gain at ±0.45 V output | 64 dB | 63.1 dB typical, 64.6 slow_cold, 58.7 slow_hot, 58.1 fast_hot, after three recorded attempts on sg13_lv devices (doc/attempts/ota-headroom.md) | loop bench, extracted core, sign-off run |
-| Control logic current | 5 uA | 14.6 uA (no clock gating yet) | OpenSTA on the synthesized netlist, typical Liberty, second conversion of the supply bench in the sign-off run |
-| One converter run | 1,900 s of CPU | 1,993 s at typical, 1,883 to 2,184 s at the other corners and in the samples | converter bench, extracted core, sign-off run |
-| One residue run | 300 s of CPU | 274 s at typical in a run alone (`signoff sim`); in the sign-off run ngspice's analysis time was 394 to 503 s, and 961 s for the typical run, which shared the cores with the seven converter runs | residue bench, extracted core |
+| One converter run | 1,900 s of CPU and 300 s for the model's extraction | 1,526 s at typical, 1,679 to 1,894 s elsewhere, and 2,299 s at slow_cold and 2,308 s in sample 1, where one process stopped on a time step and ran again | converter bench, extracted core, sign-off run |
+| One residue run | 300 s of CPU | 333 s at typical and 375 to 561 s elsewhere (ngspice's analysis time, with the machine fully loaded), 274 s at typical in a run alone (`signoff sim`) | residue bench, extracted core |
 | Trim word with 0.3 LSB rms input noise | within one word | 86 of 100 noise seeds | tests/test_trim.py |
 
 ## Ports
