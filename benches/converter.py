@@ -39,16 +39,6 @@ def cpu_seconds(started):
     return children.children_user + children.children_system + time.process_time() - started
 
 
-def extraction_cpu(path):
-    """CPU of the extraction's decks, which run beside the tester conversions and so are
-    counted in cpu_tester_s as well."""
-    total = 0.0
-    for line in path.read_text().splitlines():
-        name, seconds = line.split()
-        total += float(seconds)
-    return total
-
-
 def main():
     folder, header, netlist, vvp = converter_deck.bench_setup("asscyc10_rtl.vvp")
     dc_inputs = read_inputs(ROOT / "tests/cases/converter/dc_inputs.txt")
@@ -119,7 +109,8 @@ def main():
     print(f"cpu_s = {total_cpu:.0f}")
     print(f"cpu_tester_s = {tester_cpu:.0f}")
     print(f"cpu_dc_s = {total_cpu - tester_cpu:.0f}")
-    print(f"cpu_extract_s = {extraction_cpu(folder / 'extract' / 'cpu_s.txt'):.0f}")
+    # the extraction runs beside the tester conversions, so cpu_tester_s holds it as well
+    print(f"cpu_extract_s = {model_extract.read_cpu(folder / 'extract'):.0f}")
 
 
 if __name__ == "__main__":

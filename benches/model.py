@@ -4,7 +4,6 @@ over the tester procedure, a slow ramp and a sine."""
 
 import os
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,23 +36,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    started = time.process_time()
     parameters = model_extract.extract(folder / "extract", header, netlist)
-    children = os.times()
-    extract_cpu = children.children_user + children.children_system
-
-    model_started = time.process_time()
     figures = model_sim.figures(folder / "extract" / "params.txt", folder / "model", SEED)
-    children = os.times()
-    model_cpu = children.children_user + children.children_system - extract_cpu
 
     for name in ("inl_lsb", "dnl_lsb", "inl_untrimmed_lsb", "dnl_untrimmed_lsb", "sfdr_db"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"trim_word = {figures['trim_word']}")
     for name, value in parameters.items():
         print(printed(name, value))
-    print(f"cpu_extract_s = {extract_cpu + model_started - started:.0f}")
-    print(f"cpu_model_s = {model_cpu + time.process_time() - model_started:.0f}")
+    print(f"cpu_extract_s = {model_extract.read_cpu(folder / 'extract'):.0f}")
+    print(f"cpu_model_s = {figures['icarus_cpu_s']:.0f}")
 
 
 if __name__ == "__main__":

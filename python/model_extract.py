@@ -892,6 +892,17 @@ def extract(folder, header, netlist, parallel=PARALLEL):
     return params
 
 
+def read_cpu(folder):
+    """CPU seconds of every deck of an extraction, from its cpu_s.txt."""
+    total = 0.0
+    for line in (Path(folder) / "cpu_s.txt").read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise ExtractError(f"unparsed CPU line {line!r} in {folder}")
+        total += float(fields[1])
+    return total
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         print("usage: model_extract.py FOLDER [PARALLEL]", file=sys.stderr)

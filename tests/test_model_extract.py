@@ -268,5 +268,21 @@ class Output(unittest.TestCase):
             model_extract.read_params(CASES / "repeated_params.txt")
 
 
+
+class Cpu(unittest.TestCase):
+    def test_decks_add_up_and_garbled_lines_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "cpu_s.txt").write_text("residue0 57.7\nthreshold 34.4\nunit 0.2\n")
+            self.assertAlmostEqual(model_extract.read_cpu(folder), 92.3, places=6)
+            (Path(folder) / "cpu_s.txt").write_text("residue0 57.7\nthreshold\n")
+            with self.assertRaises(model_extract.ExtractError):
+                model_extract.read_cpu(folder)
+            (Path(folder) / "cpu_s.txt").write_text("residue0 many\n")
+            with self.assertRaises(ValueError):
+                model_extract.read_cpu(folder)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                model_extract.read_cpu(folder)
+
 if __name__ == "__main__":
     unittest.main()
