@@ -12,6 +12,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+import model_sim  # noqa: E402
 
 CYCLE = 0.5e-6
 EDGE = 1e-9
@@ -798,42 +801,14 @@ def noise_figures(echoes):
 
 # parameter file
 
-def parameter_names():
-    return (["gain_a", "gain_b", "offset_a", "offset_b"]
-            + [f"level_a_{index}" for index in range(9)] + [f"level_b_{index}" for index in range(9)]
-            + ["tau_s", "slew_v_per_s"] + [f"threshold_{index}" for index in range(8)]
-            + ["noise_sample_v", "noise_step_v"])
-
-
 def write_params(path, params):
-    names = parameter_names()
+    names = model_sim.NAMES
     if set(params) != set(names):
         raise ExtractError(f"parameters {sorted(set(names) ^ set(params))} are missing or unknown")
     for name in names:
         if not math.isfinite(params[name]):
             raise ExtractError(f"parameter {name} is not finite")
     Path(path).write_text("".join(f"{name} {params[name]:.9g}\n" for name in names))
-
-
-def read_params(path):
-    params = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 2:
-            raise ExtractError(f"{path}:{number}: expected 'name value', got {line!r}")
-        name, text = fields
-        if name not in parameter_names():
-            raise ExtractError(f"{path}:{number}: unknown parameter {name}")
-        if name in params:
-            raise ExtractError(f"{path}:{number}: {name} repeated")
-        try:
-            params[name] = float(text)
-        except ValueError:
-            raise ExtractError(f"{path}:{number}: {text!r} is not a number")
-    missing = set(parameter_names()) - set(params)
-    if missing:
-        raise ExtractError(f"{path}: {', '.join(sorted(missing))} missing")
-    return params
 
 
 def extract(folder, header, netlist, parallel=PARALLEL):

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 import model_extract
+import model_sim
 
 CASES = ROOT / "tests" / "cases" / "extract"
 ExtractError = model_extract.ExtractError
@@ -249,23 +250,23 @@ class Output(unittest.TestCase):
                     model_extract.run_decks([deck], 1)
 
     def test_parameter_file_round_trip(self):
-        names = model_extract.parameter_names()
-        params = {name: index * 0.125 - 1 for index, name in enumerate(names)}
+        names = model_sim.NAMES
+        params = {name: index * 0.125 + 0.5 for index, name in enumerate(names)}
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "params.txt"
             model_extract.write_params(path, params)
-            self.assertEqual(model_extract.read_params(path), params)
+            self.assertEqual(model_sim.read_params(path), params)
             self.assertEqual(len(path.read_text().splitlines()), 34)
 
     def test_incomplete_parameters_fail(self):
-        params = {name: 1.0 for name in model_extract.parameter_names()}
+        params = {name: 1.0 for name in model_sim.NAMES}
         del params["tau_s"]
         with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(ExtractError, "tau_s"):
             model_extract.write_params(Path(folder) / "params.txt", params)
 
     def test_repeated_parameter_fails(self):
-        with self.assertRaisesRegex(ExtractError, "repeated"):
-            model_extract.read_params(CASES / "repeated_params.txt")
+        with self.assertRaisesRegex(model_sim.ModelError, "twice"):
+            model_sim.read_params(CASES / "repeated_params.txt")
 
 
 
