@@ -69,6 +69,8 @@ Runs and CPU time
 
 The planted faults rerun their rows in copies of the project after every row has run: the comparator fault two comparator runs, the DAC reference fault four model runs, two at a time, and the logic fault one logic run. signoff/ra_core.toml runs beside it: the kit's DRC, LVS and a C-only extraction of the drawn core, the loop bench at four corners on Magic's own extraction, and the planted layout fault. The wall times of the last sign-off run are in the README.
 
+A later clean-clone run of commit 0cb2696, with the same benches, took 62 min 4 s in all and 60 min 42 s for signoff/asscyc10.toml (3,368 s of rows, 273 s of planted faults). Its converter processes took 190 to 280 s of CPU each, and five of them ran again after a time-step stop, so the budget has no margin against the run-to-run spread of this machine.
+
 Converter run
 -------------
 

@@ -25,6 +25,8 @@ The residue amplifier uses the half-scale residue transfer characteristic with a
 
 Every figure below comes from the sign-off run, a clean-clone `.ci/run` of commit 9ba1d20 on 8 cores with an empty HOME, which took 56 min 23 s and ended SIGNOFF OPEN for both configurations. The signoff run of signoff/asscyc10.toml took 54 min 56 s (51 min 25 s for the rows, 210 s for the three planted faults), and that of signoff/ra_core.toml, run beside it, 58 s. The converter, supply, recovery, residue, loop, noise, startup and model benches simulate the residue amplifier core extracted from its layout, with its parallel fingers merged; the comparator bench and the other blocks are schematics. Every row of the specification is met except refresh_phase, a project row, and the rows not met are listed in signoff/pending. doc/datasheet.rst gives the same figures as a characterization table.
 
+A second clean-clone run, of commit 0cb2696, which changes only how the converter and model benches print their CPU and which list of names writes the model's parameter file, ended green with both configurations SIGNOFF OPEN but took 62 min 4 s, over the 60 minutes of CI. Its converter processes took 190 to 280 s of CPU each against 180 to 240 s in the run above, and five stopped on a time step and ran again against two. The overrun is on the pending list.
+
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | inl_typical: INL of 8 DC inputs after trim | ±1 LSB | 0.455 LSB on the rounded codes, 0.038 LSB on the unrounded values (trim word +3) | converter bench, extracted core, typical |
