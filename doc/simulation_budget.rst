@@ -69,7 +69,7 @@ Runs and CPU time
 
 The planted faults rerun their rows in copies of the project after every row has run: the comparator fault two comparator runs, the DAC reference fault four model runs, two at a time, and the logic fault one logic run. signoff/ra_core.toml runs beside it: the kit's DRC, LVS and a C-only extraction of the drawn core, the loop bench at four corners on Magic's own extraction, and the planted layout fault. The wall times of the last sign-off run are in the README.
 
-A later clean-clone run of commit 0cb2696, with the same benches, took 62 min 4 s in all and 60 min 42 s for signoff/asscyc10.toml (3,368 s of rows, 273 s of planted faults). Its converter processes took 190 to 280 s of CPU each, and five of them ran again after a time-step stop, so the budget has no margin against the run-to-run spread of this machine.
+A later clean-clone run of commit 0cb2696, with the same benches, took 62 min 4 s in all and 60 min 42 s for signoff/asscyc10.toml (3,368 s of rows, 273 s of planted faults). Its seven converter runs took 15,163 s of CPU against 13,409 s, with five processes run again after a time-step stop in both runs, so the budget has no margin against the run-to-run spread of this machine.
 
 Converter run
 -------------
@@ -78,7 +78,7 @@ The converter bench simulates eight tester conversions, two to a process in four
 
 Every rising clock edge costs about 24 time points even in a cycle where only the CMFB refresh switches: five within the 2 ns clock ramp, four more until the end of the bridges' 1 ns output ramp, and about fifteen while the step grows back from a tenth of a nanosecond to a few hundred nanoseconds. Cycles with a strobe or a bank change take 30 to 44. The falling clock edge drives nothing analog, so the clock falls linearly over the rest of the cycle and places no breakpoint of its own. Every rising edge has a time point at the end of its ramp, and the logic sees it within 0.6 ns of its 0.5 V crossing.
 
-The deck integrates with the trapezoidal method and KLU at reltol 2e-3, with a 1 TOhm shunt on every node. A process that stops with "timestep too small" runs again at reltol 1e-3, then 5e-4, then with the header's gear and reltol. In the sign-off run one process at slow_cold and one in sample 1 ran again, which is why those two runs cost about 450 s more than the others. Against reltol 1e-3, a typical run on a fully loaded machine took 1,764 s of CPU against 2,528 s, the trim word moved from +4 to +3 and the INL from 0.395 to 0.455 LSB, and the recovery bench gave the same three figures.
+The deck integrates with the trapezoidal method and KLU at reltol 2e-3, with a 1 TOhm shunt on every node. A process that stops with "timestep too small" runs again at reltol 1e-3, then 5e-4, then with the header's gear and reltol. In the sign-off run five processes ran again: two at slow_cold, one at slow_hot and two in sample 1, which is why the slow_cold and sample 1 runs cost about 450 s more than the others. Against reltol 1e-3, a typical run on a fully loaded machine took 1,764 s of CPU against 2,528 s, the trim word moved from +4 to +3 and the INL from 0.395 to 0.455 LSB, and the recovery bench gave the same three figures.
 
 The deck's clock and integration settings were chosen in one-conversion decks at typical on the schematic, four run side by side, with tester input +0.025 V at trim 0 and DC input -0.7125 V at trim +9. Each row changes the deck of the row above it unless it says otherwise. trtol is set through ngspice's xtrtol, which takes its place in a circuit with XSPICE devices.
 

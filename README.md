@@ -25,7 +25,7 @@ The residue amplifier uses the half-scale residue transfer characteristic with a
 
 Every figure below comes from the sign-off run, a clean-clone `.ci/run` of commit 9ba1d20 on 8 cores with an empty HOME, which took 56 min 23 s and ended SIGNOFF OPEN for both configurations. The signoff run of signoff/asscyc10.toml took 54 min 56 s (51 min 25 s for the rows, 210 s for the three planted faults), and that of signoff/ra_core.toml, run beside it, 58 s. The converter, supply, recovery, residue, loop, noise, startup and model benches simulate the residue amplifier core extracted from its layout, with its parallel fingers merged; the comparator bench and the other blocks are schematics. Every row of the specification is met except refresh_phase, a project row, and the rows not met are listed in signoff/pending. doc/datasheet.rst gives the same figures as a characterization table.
 
-A second clean-clone run, of commit 0cb2696, which changes only how the converter and model benches print their CPU and which list of names writes the model's parameter file, ended green with both configurations SIGNOFF OPEN but took 62 min 4 s, over the 60 minutes of CI. Its converter processes took 190 to 280 s of CPU each against 180 to 240 s in the run above, and five stopped on a time step and ran again against two. The overrun is on the pending list.
+A second clean-clone run, of commit 0cb2696, which changes only how the converter and model benches print their CPU and which list of names writes the model's parameter file, ended green with both configurations SIGNOFF OPEN but took 62 min 4 s, over the 60 minutes of CI. Its seven converter runs took 15,163 s of CPU against 13,409 s in the run above, with five processes run again after a time-step stop in each. The overrun is on the pending list.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -105,7 +105,7 @@ These shortfalls against the plan's budgets are not rows of the specification. E
 | Budget | Plan | Found | Run |
 |---|---|---|---|
 | OTA DC gain at ±0.45 V output | 64 dB | 63.1 dB typical, 64.6 slow_cold, 58.7 slow_hot, 58.1 fast_hot, after three recorded attempts on sg13_lv devices (doc/attempts/ota-headroom.md) | loop bench, extracted core, sign-off run |
-| One converter run | 1,900 s of CPU and 300 s for the model's extraction | 1,526 s at typical, 1,679 to 1,894 s elsewhere, and 2,299 s at slow_cold and 2,308 s in sample 1, where one process stopped on a time step and ran again | converter bench, extracted core, sign-off run |
+| One converter run | 1,900 s of CPU and 300 s for the model's extraction | 1,526 s at typical, 1,679 to 1,894 s elsewhere, and 2,299 s at slow_cold and 2,308 s in sample 1, where two processes each stopped on a time step and ran again | converter bench, extracted core, sign-off run |
 | One residue run | 300 s of CPU | 333 s at typical and 375 to 561 s elsewhere (ngspice's analysis time, with the machine fully loaded), 274 s at typical in a run alone (`signoff sim`) | residue bench, extracted core |
 | Trim word with 0.3 LSB rms input noise | within one word | 86 of 100 noise seeds | tests/test_trim.py |
 
