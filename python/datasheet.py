@@ -34,7 +34,7 @@ TABLE = [
     ("INL at trim 0", "code density, every corner", ["model_inl_untrimmed"], MODEL),
     ("DNL at trim 0", "code density, every corner", ["model_dnl_untrimmed"], MODEL),
     ("SFDR", "-0.5 dBFS sine, 4,096 conversions", ["model_sfdr"], MODEL),
-    ("First-step residue error", "±0.4 V output, best-fit gain removed", ["residue_error", "residue_error_mismatch"], EXTRACTED),
+    ("First-step residue error", "±0.4 V output, best-fit gain and one offset a segment removed, so DAC level errors are excluded", ["residue_error", "residue_error_mismatch"], EXTRACTED),
     ("OTA phase margin", "amplify-phase feedback network", ["phase_margin"], EXTRACTED),
     ("CMFB phase margin", "amplify phase", ["phase_margin_cm"], EXTRACTED),
     ("Input-referred noise", "estimate from .noise and kT/C", ["noise"], EXTRACTED),

@@ -40,7 +40,7 @@ A second clean-clone run, of commit 0cb2696, which changes only how the converte
 | model INL and DNL at trim 0 (reported) | | INL 0.334 to 0.543 LSB, DNL 0.438 to 0.875 LSB at the corners | model bench |
 | model_sfdr (stretch) | 72 dB | 81.5 typical, 82.3 slow_cold, 83.3 slow_hot, 83.6 fast_hot; 68.5 to 84.1 dB in the samples, where no row applies | model bench, -0.5 dBFS sine of 4,096 conversions |
 | first-step residue, 16 conversions | within ±0.4 V plus offsets | largest 0.351 V at every corner, 0.355 V in the samples | converter bench, extracted core |
-| residue_error at ±0.4 V | 0.8 mV | 0.0104 mV typical, 0.0100 slow_cold, 0.0215 slow_hot, 0.0408 fast_hot (stage gain 3.9851, 3.9880, 3.9790, 3.9732); 0.0095 to 0.0115 mV in samples 1 to 8 | residue bench, extracted core |
+| residue_error at ±0.4 V, one offset a segment removed | 0.8 mV | 0.0104 mV typical, 0.0100 slow_cold, 0.0215 slow_hot, 0.0408 fast_hot (stage gain 3.9851, 3.9880, 3.9790, 3.9732); 0.0095 to 0.0115 mV in samples 1 to 8 | residue bench, extracted core |
 | DAC levels (residue.dac_level_lsb, no row) | | 0.026 LSB typical, at most 0.033 LSB at the corners, 0.051 to 0.251 LSB in samples 1 to 8 | residue bench, extracted core |
 | phase_margin, differential | 60 deg | 87.6 typical, 91.4 slow_cold, 88.3 slow_hot, 87.2 fast_hot | loop bench, extracted core |
 | phase_margin_cm | 60 deg | 81.0 typical, 82.5 slow_cold, 81.6 slow_hot, 82.1 fast_hot | loop bench, extracted core |
@@ -149,7 +149,7 @@ A conversion takes 100 cycles of the 2 MHz clock. Every switch enable is a regis
 | 85 to 93 | step 5 | decide, then a short amplify whose error is divided by 1024 at the input |
 | 94 to 99 | final | sixth decision, code and step codes registered, done at cycle 99; bank B is cleared and holds the OTA |
 
-The CMFB capacitors are refreshed in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. During a conversion they follow the table below, a refresh every four cycles. In idle the two phases alternate every cycle, so that the common mode settles twice as fast after power-up and after a reset. The refresh capacitors equal the sense capacitors, so each refresh removes half of the common-mode error. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins up to three cycles after start rises, and a conversion of 100 cycles keeps that phase. A start pulse from idle is kept until that edge, so a pulse of one cycle is enough. During a conversion, start is read only in its last cycle, where it starts the next conversion back to back. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before a bank's top plates open on the input or on a residue. The top plates of bank B also open after its clear in cycles 1 to 3 and in cycle 97, where they hold no sample, and the refresh goes on there.
+The CMFB capacitors are refreshed in idle as well as during conversions, because leakage at 105 C would drift the output common mode within milliseconds. The sequencer drives both phases. During a conversion they follow the table below, a refresh every four cycles. In idle the two phases alternate every cycle, so that the common mode settles twice as fast after power-up and after a reset. The refresh capacitors equal the sense capacitors, so each refresh removes half of the common-mode error. A start from idle is taken on the clock edge that puts cmfb_p1 in cycle 0 of the conversion, so a conversion begins one to four cycles after start rises, and a conversion of 100 cycles keeps that phase. A start pulse from idle is kept until that edge, so a pulse of one cycle is enough. During a conversion, start is read only in its last cycle, where it starts the next conversion back to back. Each refresh kicks the OTA outputs, so cmfb_p2 is held low in the four cycles before a bank's top plates open on the input or on a residue. The top plates of bank B also open after its clear in cycles 1 to 3 and in cycle 97, where they hold no sample, and the refresh goes on there.
 
 | Cycle (conversion cycle mod 4) | cmfb_p1 | cmfb_p2 | Action |
 |---|---|---|---|
